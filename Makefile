@@ -1,0 +1,76 @@
+# laneslice: one target a step. `make` sets up and builds the library, `make check` runs the tests and signoff.
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON := .venv/bin/python
+CELLS := INV_X1 TAP
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout:$(CURDIR)/klayout
+export TMPDIR ?= /tmp
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+GDS := $(CELLS:%=build/gds/%.gds)
+CDL := $(CELLS:%=build/views/cells/%.cdl)
+LEF := $(CELLS:%=build/views/lef/%.lef) build/views/lef/laneslice_site.lef
+
+# LEF class and pins (name:direction:use) of each cell
+CLASS_INV_X1 := CORE
+PINS_INV_X1 := A:input:signal Y:output:signal VDD:inout:power VSS:inout:ground
+CLASS_TAP := CORE WELLTAP
+PINS_TAP := VDD:inout:power VSS:inout:ground VNW:inout:power VSUB:inout:ground
+
+.PHONY: all setup rules template cdl gds lef library views test signoff check clean
+.DELETE_ON_ERROR:
+
+all: library
+
+# Python environment from the system Python that klayout -zz embeds
+setup: .venv/done
+.venv/done: requirements.txt
+	/usr/bin/python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+rules: build/rules.json
+build/rules.json: laneslice/rules.py .venv/done
+	$(PYTHON) -m laneslice.rules $@ build/report/rules.txt
+
+template: build/template.json
+build/template.json: laneslice/template.py laneslice/template.toml build/rules.json
+	$(PYTHON) -m laneslice.template build/rules.json $@
+
+cdl: $(CDL)
+build/views/cells/%.cdl: laneslice/cdl.py laneslice/cells.toml .venv/done
+	$(PYTHON) -m laneslice.cdl build/views/cells $*
+
+gds: $(GDS)
+build/gds/%.gds: klayout/assemble.py klayout/python/laneslice_pcells/*.py laneslice/cells.toml build/template.json
+	klayout -zz -rd cells=$* -rd out=build/gds -r klayout/assemble.py
+
+lef: $(LEF)
+build/views/lef/%.lef: build/gds/%.gds magic/lef.tcl
+	@mkdir -p build/views/lef build/lef
+	rm -f build/lef/$*.lef
+	CELL=$* GDS=$< OUT=build/lef/$*.lef CLASS="$(CLASS_$*)" PINS="$(PINS_$*)" $(MAGIC) magic/lef.tcl > build/lef/$*.log 2>&1 || { cat build/lef/$*.log; exit 1; }
+	@test -s build/lef/$*.lef || { grep "lef:" build/lef/$*.log; echo "lef: Magic wrote no LEF for $*"; exit 1; }
+	{ echo "# $*: written by make lef (magic/lef.tcl) from build/gds/$*.gds"; cat build/lef/$*.lef; } > $@
+
+build/views/lef/laneslice_site.lef: laneslice/site.py build/template.json
+	$(PYTHON) -m laneslice.site build/template.json $@
+
+library: cdl gds lef
+
+# committed copies of the built views, which signoff's rebuilt check compares with build/views
+views: library
+	cp build/views/cells/*.cdl cells/
+	cp build/views/lef/*.lef lef/
+
+test: library
+	$(PYTHON) -m pytest -q tests
+
+signoff: library
+	signoff run signoff/laneslice.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

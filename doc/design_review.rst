@@ -1,0 +1,100 @@
+Review findings
+===============
+
+The design review of the plan found ten faults (R1 to R10). A second review added the case of the body supply
+order (B1). Each row gives the failing case in short, the fix that the project carries, and the test or run that
+covers it. Where the part is not built yet, the row names the part that will carry the test, and the part is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A device wider than a strip finger (NAND4's 2.96 um NMOS stack) folded inside the PCell after the gate
+       order was chosen gives two series chains, which LVS cannot merge with the CDL.
+     - Size, fold, then search, with one finger count per input for both networks and the CDL written from the
+       folded plan. The finger limits are template entries: ``nmos.finger_max`` = 1.56 um and
+       ``pmos.finger_max`` = 1.92 um, derived from the strip edges and the two channel tracks.
+     - Now: ``tests/test_template.py`` checks the limits against the rules, and the layout assembly refuses a
+       finger above its limit. Folding itself is carried by the planner's tests on folded NAND4, NOR3 and INV_X4,
+       and by NAND4 through ``lvs``.
+   * - R2
+     - high
+     - View targets that write straight into the committed folders let a stale view pass ``rebuilt``.
+     - Views are built into ``build/views/``, ``make views`` copies them, and ``[[rebuilt]]`` compares the two.
+     - ``rebuilt`` in every ``signoff run``. Shown once: with the committed ``lef/INV_X1.lef`` made stale by hand
+       (the top of pin Y moved from 4.710 to 4.690 um), ``rebuilt`` failed with "differs from
+       build/views/lef/INV_X1.lef", while ``lef`` still passed.
+   * - R3
+     - high
+     - PCell sub-cells named ``mos_strip`` in every cell's GDS are added together when a flow reads all cell GDS
+       files into one layout.
+     - Each cell's GDS is written flat.
+     - ``tests/test_merge.py`` merges every cell GDS into one layout and compares each cell with its own file, and
+       shows on two made-up cells that shared sub-cell names do break the comparison. The routed block's
+       ``drc`` and ``lvs`` follow with the block.
+   * - R4
+     - high
+     - With one reference inverter for all cells, INV_X1 and AOI22 cannot lower peak IDD without slowing their
+       worst arc, so three wins against the kit were not assured.
+     - Per-cell reference widths (``wn_ref``, ``wp_ref`` in the cell table) and a study of self-capacitance.
+       INV_X1 starts from the kit inverter's 0.74/1.12 um.
+     - Not built: the kit comparison bench and the sizing study carry it. ``peak_idd_wins`` and the four stretch
+       rows are pending.
+   * - R5
+     - high
+     - A one-site gap between two cells whose NWell stops at the side edges leaves a notch or an untied well.
+     - NWell overhangs each side edge by 0.24 um (``nwell.overhang``), and the template checks that two overhangs
+       bridge one site.
+     - ``abutment`` (INV_X1 and TAP in every pair and flip) and ``tests/test_template.py``. The gap case in a
+       placed row is carried by the routed block's ``drc`` and ``lvs``.
+   * - R6
+     - medium
+     - The technology LEF has no NWell or substrate layer, so no logic instance in the routed database has a body
+       terminal.
+     - Settled with the block. At cell level the scheme is in place (see the note on body nets): the CDL carries
+       VNW and VSUB, and ``lvs`` compares every body.
+     - Now: ``lvs`` on INV_X1, and a run with a body moved to a rail in the CDL, which failed. Later: the routed
+       block's ``lvs``.
+   * - R7
+     - medium
+     - Flipped rows share rails only in pairs, so a block of three rows has separate VDD and VSS pieces.
+     - Vertical VDD and VSS stripes, and VNW and VSUB stripes on Metal4 over the TAP columns. TAP is two sites
+       wide so that both Metal4 stripes fit over it (``tap.sites`` is checked against M4.a and M4.b).
+     - Not built: the routed block's ``lvs`` and ``drc`` on at least three rows.
+   * - R8
+     - medium
+     - The tap-short fault rebuilt only TAP's GDS, so the block's merged GDS kept the clean TAP.
+     - The fault's build also rewrites the block's GDS, and the fault has two entries.
+     - Not built: the fault comes with the second wave and the routed block.
+   * - R9
+     - medium
+     - A non-inverting function went through the single-stage planner and came out inverted; the grammar was
+       ambiguous.
+     - Cells as lists of stages, fixed netlists for TIE and the slices, one grammar for both operator sets.
+     - Not built: the planner's parser tests. Until then the CDL writer accepts only ``Y = !A`` and TAP, and
+       ``tests/test_cdl.py`` shows that it refuses any other function.
+   * - R10
+     - medium
+     - With the packages missing, the rules came from the fallback and the test compared the fallback with
+       itself.
+     - The comparison test fails unless the PDKMaster path ran.
+     - ``tests/test_rules.py``: every rule held by both sources compared exactly, one rule hidden from
+       PDKMaster, the packages hidden, a rule missing from both, and a garbled rule table.
+   * - B1
+     - high
+     - VNW is a separate supply. If it rises after VDD, every PMOS source on VDD is forward biased into the
+       n-well and the parasitic PNP injects into the shared substrate. Every sign-off run biases VNW = VDD from
+       the start, so nothing showed it, and nothing told the user.
+     - The supply order is stated in the README and in the note on the body supply order: VNW never below VDD,
+       VSUB never above VSS, at power-up and power-down, and the views hold only for VNW = VDD and VSUB = VSS.
+       Each datasheet will state it too.
+     - The body order bench (see the note on the body supply order) simulates both orders on the extracted
+       INV_X1.

@@ -1,0 +1,125 @@
+# Signoff's lvs does not judge a tap's ties to the wells inside the tap's own cell, so this module traces them.
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+TAP = REPO / "build" / "gds" / "TAP.gds"
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
+}
+LABELS = {"metal1": (8, 25), "metal3": (30, 25)}
+
+
+def ties(path):
+    """{label: (labels on the same net, reaches an ntap, reaches a ptap)} for every Metal1 and Metal3 label."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    drawn = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in LAYERS.items()}
+    texts = {name: l2n.make_text_layer(layout.layer(*pair), f"{name}_label") for name, pair in LABELS.items()}
+
+    # tap diffusions
+    diffusion = drawn["activ"] - drawn["gatpoly"]
+    ntap = (diffusion & drawn["nwell"]) - drawn["psd"]
+    ptap = (diffusion & drawn["psd"]) - drawn["nwell"]
+    l2n.register(ntap, "ntap")
+    l2n.register(ptap, "ptap")
+
+    # stack
+    for tap in (ntap, ptap):
+        l2n.connect(tap, drawn["cont"])
+    stack = ["cont", "metal1", "via1", "metal2", "via2", "metal3"]
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(drawn[lower], drawn[upper])
+    for name, text in texts.items():
+        l2n.connect(drawn[name], text)
+    l2n.extract_netlist()
+
+    # labels grouped by net
+    nets, placed = {}, {}
+    for name, pair in LABELS.items():
+        for text in db.Texts(top.begin_shapes_rec(layout.layer(*pair))).each():
+            net = l2n.probe_net(drawn[name], text.position())
+            key = None if net is None else net.cluster_id
+            nets.setdefault(key, set()).add(text.string)
+            placed[text.string] = (key, net)
+    found = {}
+    for label, (key, net) in placed.items():
+        reaches = [net is not None and not l2n.shapes_of_net(net, tap, True).is_empty() for tap in (ntap, ptap)]
+        found[label] = (frozenset(nets[key]) if key is not None else frozenset({label}), *reaches)
+    return found
+
+
+def tie_faults(path):
+    found = ties(path)
+    faults = []
+    for net, tap in (("VNW", "ntap"), ("VSUB", "ptap")):
+        if net not in found:
+            faults.append(f"{net} has no label")
+            continue
+        labels, ntap, ptap = found[net]
+        if not {"ntap": ntap, "ptap": ptap}[tap]:
+            faults.append(f"{net} reaches no {tap}")
+        for rail in sorted({"VDD", "VSS"} & labels):
+            faults.append(f"{net} touches {rail}")
+    return faults
+
+
+@pytest.fixture(scope="module")
+def tap_gds():
+    if not TAP.exists():
+        pytest.fail(f"{TAP} is missing; run make library first")
+    return TAP
+
+
+def edited(source, target, change):
+    layout = db.Layout()
+    layout.read(str(source))
+    change(layout, layout.top_cell())
+    layout.write(str(target))
+    return target
+
+
+def label_point(layout, cell, pair, string):
+    texts = [text for text in db.Texts(cell.begin_shapes_rec(layout.layer(*pair))).each() if text.string == string]
+    assert len(texts) == 1
+    return texts[0].position()
+
+
+def test_tap_ties(tap_gds):
+    assert tie_faults(tap_gds) == []
+
+
+def test_tap_reaches_its_own_diffusion(tap_gds):
+    found = ties(tap_gds)
+    assert found["VNW"][1:] == (True, False)
+    assert found["VSUB"][1:] == (False, True)
+
+
+def test_missing_via2(tap_gds, tmp_path):
+    def remove_via(layout, cell):
+        point = label_point(layout, cell, LABELS["metal3"], "VNW")
+        via2 = cell.shapes(layout.layer(*LAYERS["via2"]))
+        doomed = [shape for shape in via2.each() if shape.bbox().contains(point)]
+        assert len(doomed) == 1
+        via2.erase(doomed[0])
+
+    faults = tie_faults(edited(tap_gds, tmp_path / "TAP.gds", remove_via))
+    assert "VNW reaches no ntap" in faults
+
+
+def test_ptap_shorted_to_vss(tap_gds, tmp_path):
+    def add_bar(layout, cell):
+        ptap = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["activ"]))) - db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["nwell"])))
+        box = ptap.bbox()
+        middle = box.center()
+        cell.shapes(layout.layer(*LAYERS["metal1"])).insert(db.Box(middle.x - 100, 0, middle.x + 100, middle.y))
+
+    faults = tie_faults(edited(tap_gds, tmp_path / "TAP.gds", add_bar))
+    assert "VSUB touches VSS" in faults

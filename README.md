@@ -1,0 +1,77 @@
+# laneslice
+
+laneslice is a static CMOS cell library for IHP SG13G2 that sits in 12-track slices beside receiver front ends.
+Each cell is generated from its Boolean function. KLayout PCells draw one diffusion strip for each network on a
+5.04 um tall site of our own (`laneslice_site`), the CDL is written from the cell table and never from the layout,
+Magic writes the LEF abstracts, and the project's sign-off command judges the result.
+
+Logic cells have no taps. Their n-well and substrate are separate nets, VNW and VSUB, which the tap slice TAP
+ties and straps on Metal3, so the switching current of the logic never returns through the substrate that the
+analog block shares.
+
+## Cells
+
+| cell | function | sites | state |
+|---|---|---|---|
+| INV_X1 | Y = !A | 3 (1.44 um) | layout, CDL and LEF; Liberty and Verilog follow with the characteriser |
+| TAP | ties VNW and VSUB, no logic | 2 (0.96 um) | layout, CDL and LEF |
+
+The other cells of the plan (NAND4, AOI22, OAI21 and the second wave) are listed in `signoff/pending` until they
+are built.
+
+| port | where | meaning |
+|---|---|---|
+| VDD, VSS | Metal1 rails on y = 5.04 and y = 0 | logic supply |
+| VNW | NWell (logic cells), Metal3 strap (TAP) | PMOS bulk |
+| VSUB | substrate (logic cells), Metal3 strap (TAP) | NMOS bulk |
+
+## Supply order
+
+VNW must never be below VDD, and VSUB must never be above VSS, at any time, including power-up and power-down.
+If VDD rises while VNW is still low, the source junction of every PMOS on VDD is forward biased into the n-well,
+and the parasitic PNP injects current into the substrate that the analog block shares, which can start
+latch-up. Feed VNW from VDD itself or from a supply that rises no later and falls no earlier than VDD, and keep
+VSUB at VSS. Timing and power views hold only for VNW = VDD and VSUB = VSS, and every sign-off run biases them
+so. The design note "Body supply order" (in `doc/`) gives the simulation of both orders.
+
+## Building
+
+The build needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), KLayout, Magic, ngspice and
+`/usr/bin/python3` (the Python that `klayout -zz` embeds). It also needs `signoff`, the sign-off command of this
+workplace, on `PATH`. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that every miss is listed in `signoff/pending`.
+
+On a fresh machine, two commands:
+
+    make            # set up .venv from requirements.txt and build the library into build/
+    make check      # pytest, then signoff run signoff/laneslice.toml
+
+`.ci/run` installs the Debian packages that the build uses and then runs `make check`.
+
+| target | writes |
+|---|---|
+| `make setup` | `.venv`, pinned packages from `requirements.txt` |
+| `make rules` | `build/rules.json` and `build/report/rules.txt`, naming the source of every rule |
+| `make template` | `build/template.json`, the slice template checked against the rules |
+| `make cdl`, `make gds`, `make lef` | `build/views/cells/`, `build/gds/`, `build/views/lef/` |
+| `make views` | copies the built views into `cells/` and `lef/`, which signoff's rebuilt check compares |
+
+Rules come from PDKMaster (`c4m-pdk-ihpsg13g2`), with a fallback for each rule to the kit's KLayout rule
+table. The template (`laneslice/template.toml`) holds every shared number with its derivation from the rules, and
+the build stops on a value that breaks one.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `laneslice/` | rules, template, cell table, CDL and site writers |
+| `klayout/python/laneslice_pcells/`, `klayout/pymacros/` | the PCell library `laneslice` (`mos_strip`, `tap`) and its autorun macro |
+| `klayout/assemble.py` | draws each cell from the PCells and writes it flat |
+| `magic/lef.tcl` | writes a LEF abstract from a cell's GDS |
+| `cells/`, `lef/` | committed views, refreshed by `make views` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest, with `cases/` and `fixtures/` |
+| `doc/` | design notes and the table of review findings |
+
+To use the PCells in KLayout, put the kit's and this repository's `klayout` folders on `KLAYOUT_PATH` and set
+the layout's technology to `sg13g2`; the library reads the checked rules and template from `build/`.
