@@ -280,6 +280,12 @@ def load(json_path=None):
                  pdkmaster=pdkmaster, table_path=table_path)
 
 
+def disagreements(rules):
+    """{name: (PDKMaster's value, the kit table's)} for every rule that both sources hold with different values."""
+    return {name: (rules.pdkmaster[name], rules.kit_table[name]) for name in rules.pdkmaster
+            if name in rules.kit_table and round(rules.pdkmaster[name], 3) != round(rules.kit_table[name], 3)}
+
+
 def write_outputs(rules, json_path, report_path):
     json_path, report_path = Path(json_path), Path(report_path)
     json_path.parent.mkdir(parents=True, exist_ok=True)
@@ -317,6 +323,8 @@ def main(argv=None):
         print(f"laneslice.rules: {error}", file=sys.stderr)
         return 1
     write_outputs(rules, *args)
+    from_pdkmaster = sum(source == PDKMASTER for source in rules.source.values())
+    print(f"rules: {from_pdkmaster} from PDKMaster, {len(rules) - from_pdkmaster} from the kit rule table; sources in {args[1]}")
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from laneslice import rules as rules_module
-from laneslice.rules import KIT_TABLE, PDKMASTER, RULES, RuleError, load
+from laneslice.rules import KIT_TABLE, PDKMASTER, RULES, RuleError, disagreements, load
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -26,12 +26,20 @@ def test_sources_agree():
 
     both = set(rules.pdkmaster) & set(rules.kit_table)
     assert len(both) >= MIN_FROM_PDKMASTER
-    differ = {
-        name: (rules.pdkmaster[name], rules.kit_table[name])
-        for name in both
-        if round(rules.pdkmaster[name], 3) != round(rules.kit_table[name], 3)
-    }
+    differ = disagreements(rules)
     assert not differ, f"PDKMaster and the kit rule table differ (PDKMaster, kit): {differ}"
+
+
+@pytest.mark.parametrize("value", [0.115, 0.105])
+def test_one_grid_step_apart_is_a_disagreement(tmp_path, value):
+    kit = json.loads(rules_module.default_table_path().read_text())
+    kit["drc_rules"]["Cnt_f"] = value
+    table = tmp_path / "cnt_f.json"
+    table.write_text(json.dumps(kit))
+
+    rules = load(table)
+    assert disagreements(rules) == {"Cnt.f": (0.11, value)}
+    assert rules["Cnt.f"] == 0.11 and rules.source["Cnt.f"] == PDKMASTER
 
 
 def test_rule_hidden_from_pdkmaster(monkeypatch):
