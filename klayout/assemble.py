@@ -9,7 +9,7 @@ from pathlib import Path
 import pya
 
 import laneslice_pcells
-from laneslice_pcells.geometry import LayoutError, boxes_to_cell, frame_shapes, label, snap, strip_plan, tech
+from laneslice_pcells.geometry import LayoutError, boxes_to_cell, frame_shapes, label, rail_pins, snap, strip_plan, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -25,10 +25,7 @@ def track(template, k):
 def frame(layout, cell, sites, template):
     width, shapes = frame_shapes(sites)
     boxes_to_cell(cell, layout, shapes)
-    rail = template["rail.width"] / 2
-    for net, y in (("VSS", 0.0), ("VDD", template["cell.height"])):
-        boxes_to_cell(cell, layout, {"Metal1.pin": [(0, y - rail, width, y + rail)]})
-        label(cell, layout, "Metal1.label", net, width / 2, y)
+    rail_pins(cell, layout, width)
     return width
 
 
@@ -39,7 +36,10 @@ def inverter(layout, cell, entry, template, rules):
     for kind, w in (("nmos", wn), ("pmos", wp)):
         if w > template[f"{kind}.finger_max"]:
             raise LayoutError(f"{cell.name}: a {w} um {kind} finger is wider than the template's {template[f'{kind}.finger_max']}")
-    plan = strip_plan("nmos", ["A"], ["VSS", "Y"], wn, 0.13)
+    y_n, y_p = template["nmos.activ_bottom"], snap(template["pmos.activ_top"] - wp)
+    placing = (("nmos", wn, y_n, "VSS,Y"), ("pmos", wp, y_p, "VDD,Y"))
+    strips = {kind: strip_plan(kind, ["A"], nets.split(","), w, 0.13) for kind, w, _, nets in placing}
+    plan = strips["nmos"]
     half_contact, margin = rules["Cnt.a"] / 2, template["activ.side_margin"]
 
     # strip placement: the drain contact column ends inside the last pin column's via enclosure
@@ -48,12 +48,9 @@ def inverter(layout, cell, entry, template, rules):
     x0 = snap(drain_x - plan["columns"][-1][1])
     if x0 < margin:
         raise LayoutError(f"{cell.name}: its strips do not fit in {sites} sites")
-    y_n, y_p = template["nmos.activ_bottom"], snap(template["pmos.activ_top"] - wp)
-    strips = {}
-    for kind, w, y, nets in (("nmos", wn, y_n, "VSS,Y"), ("pmos", wp, y_p, "VDD,Y")):
+    for kind, w, y, nets in placing:
         variant = laneslice_pcells.place(layout, "mos_strip", {"type": kind, "gates": "A", "nets": nets, "w": f"{w}u", "l": "0.13u", "implant": "no"})
         cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(pya.DVector(x0, y))))
-        strips[kind] = strip_plan(kind, ["A"], nets.split(","), w, 0.13)
     gate_x = x0 + plan["gates"][0][1]
     source_x, drain_x = x0 + plan["columns"][0][1], x0 + plan["columns"][1][1]
     l = plan["l"]

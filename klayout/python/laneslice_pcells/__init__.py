@@ -7,7 +7,7 @@ places cells through it stops on a garbled parameter.
 
 import pya
 
-from .geometry import LayoutError, boxes_to_cell, label, length, names, strip_plan, strip_shapes, tap_shapes, tech
+from .geometry import LayoutError, boxes_to_cell, label, length, names, rail_pins, strip_plan, strip_shapes, tap_shapes, tech
 
 LIBRARY = "laneslice"
 
@@ -102,10 +102,7 @@ class Tap(pya.PCellDeclarationHelper):
             half = template["tap.strap_width"] / 2
             boxes_to_cell(self.cell, self.layout, {"Metal3.pin": [(x - half, 0, x + half, height)]})
             label(self.cell, self.layout, "Metal3.label", net, x, y)
-        rail = template["rail.width"] / 2
-        for net, y in (("VSS", 0.0), ("VDD", height)):
-            boxes_to_cell(self.cell, self.layout, {"Metal1.pin": [(0, y - rail, width, y + rail)]})
-            label(self.cell, self.layout, "Metal1.label", net, width / 2, y)
+        rail_pins(self.cell, self.layout, width)
 
 
 class Library(pya.Library):

@@ -170,6 +170,15 @@ def label(cell, layout, layer, text, x, y):
     cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
+def rail_pins(cell, layout, width):
+    """Pin shapes and labels of the VSS and VDD rails."""
+    _, t = tech()
+    rail = t["rail.width"] / 2
+    for net, y in (("VSS", 0.0), ("VDD", t["cell.height"])):
+        boxes_to_cell(cell, layout, {"Metal1.pin": [(0, y - rail, width, y + rail)]})
+        label(cell, layout, "Metal1.label", net, width / 2, y)
+
+
 def frame_shapes(sites, with_psd=True):
     """Rails, NWell, the pSD band and the boundary of a cell that is sites wide."""
     rules, t = tech()
