@@ -24,7 +24,8 @@ drawing layer, as in the kit's own ntap1.
 What signoff does with them
 ---------------------------
 
-These runs were made with ``signoff run signoff/laneslice.toml`` (signoff 1.6c) on the build of this issue.
+These runs were made on 2026-12-19 with ``signoff run signoff/laneslice.toml`` (signoff 1.6c) on the build of this
+issue; the two that break the design were run in copies of the project.
 
 * ``lvs`` treats INV_X1 as a tapless row cell. Its untied n-well and substrate take the names of the schematic's
   body ports, so the extracted PMOS body is VNW and the NMOS body VSUB, and INV_X1 matches with 2 devices and 6

@@ -35,11 +35,13 @@ VSUB high  VDD = VNW = vdd, VSUB at vdd/2, then vdd      ``vsub_high_forward_ua`
 =========  ============================================  ========================  =======  =======
 
 In the allowed order the well current only charges the well capacitance. With
-VNW late, VDD drives into the well the current that leaves at VNW. A hand run of
-the same circuit at tt shows the PMOS source junction passing 0.12 uA at 0.75 V
-and 39 uA at 0.9 V of the VDD ramp, and its 16.9 mA at 1.2 V agrees within 1 %
-with the JUNCAP2 equations worked from the netlist's as and ps and the card's
-saturation current densities.
+VNW late, VDD drives into the well the current that leaves at VNW. As a hand
+check, the JUNCAP2 equations worked from the netlist's as and ps and the card's
+saturation current densities give 16.85 mA for the PMOS source junction at
+1.2 V. A separate ngspice run of the A-high instance alone at tt (a scratch deck
+on 2026-12-19, not kept in the repository) gave 16.89 mA. The bench prints the
+larger instance, the one with A low, in which the drain junction adds about
+0.17 mA.
 
 The figures were made on 2026-12-19 with signoff 1.6c by
 ``signoff sim signoff/laneslice.toml body_order --corner tt`` and

@@ -29,7 +29,8 @@ listed in ``signoff/pending``.
      - high
      - View targets that write straight into the committed folders let a stale view pass ``rebuilt``.
      - Views are built into ``build/views/``, ``make views`` copies them, and ``[[rebuilt]]`` compares the two.
-     - ``rebuilt`` in every ``signoff run``. Shown once: with the committed ``lef/INV_X1.lef`` made stale by hand
+     - ``rebuilt`` in every ``signoff run``. Shown once, on 2026-12-19 in a copy of the project: with the committed
+       ``lef/INV_X1.lef`` made stale by hand
        (the top of pin Y moved from 4.710 to 4.690 um), ``rebuilt`` failed with "differs from
        build/views/lef/INV_X1.lef", while ``lef`` still passed.
    * - R3

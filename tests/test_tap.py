@@ -123,3 +123,19 @@ def test_ptap_shorted_to_vss(tap_gds, tmp_path):
 
     faults = tie_faults(edited(tap_gds, tmp_path / "TAP.gds", add_bar))
     assert "VSUB touches VSS" in faults
+
+
+def test_missing_or_garbled_gds(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    for path in (tmp_path / "absent.gds", garbled):
+        with pytest.raises(RuntimeError):
+            tie_faults(path)
+
+
+def test_unlabelled_strap(tap_gds, tmp_path):
+    def drop_labels(layout, cell):
+        cell.shapes(layout.layer(*LABELS["metal3"])).clear()
+
+    faults = tie_faults(edited(tap_gds, tmp_path / "TAP.gds", drop_labels))
+    assert faults == ["VNW has no label", "VSUB has no label"]
