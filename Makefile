@@ -163,12 +163,13 @@ build/cases/strips.done: $(STRIP_TABLE) klayout/strip_cases.py klayout/python/la
 proof:
 	$(PYTHON) -m laneslice.proof rtl/comparator.v flow/comparator/comparator_cells.v verilog
 
-# Datasheets of the logic cells beside their kit cells, a documentation target that make check leaves out. signoff
+# Datasheets of the logic cells beside their kit cells, with the Elmore estimate of every arc and the design note's
+# table of estimates, a documentation target that make check leaves out. signoff
 # sim exits 1 when a row of the bench is missed (peak_idd_wins is), so only a higher status stops here, and the
 # generator refuses a run that left a figure out.
 DATASHEET_LOADS := 2f,5f,10f,23.4f,50f,100f
 DATASHEET_NOMINAL := 23.4f
-datasheets: $(GDS) .venv/done
+datasheets: $(GDS) $(PLANS) $(EXTRACTED) .venv/done
 	rm -rf build/datasheets && mkdir -p build/datasheets
 	signoff run signoff/laneslice.toml --only lvs --out build/datasheets/lvs > build/datasheets/lvs.log || { cat build/datasheets/lvs.log; exit 1; }
 	for corner in $(CORNERS); do \
@@ -178,7 +179,7 @@ datasheets: $(GDS) .venv/done
 		printf 'command: %s\ndate: %s\nsignoff: %s\n' "$$command" "$$(date +%F)" "$$(signoff --version)" > build/datasheets/$$corner/run.txt; \
 	done
 	$(PYTHON) -m laneslice.datasheet $(foreach corner,$(CORNERS),--run $(corner)=build/datasheets/$(corner)) --areas build/datasheets/lvs/report.json \
-		--nominal $(DATASHEET_NOMINAL) --out doc/datasheets
+		--nominal $(DATASHEET_NOMINAL) --out doc/datasheets --elmore-table doc/elmore_estimates.rst
 
 test: library cases block
 	$(PYTHON) -m pytest -q tests

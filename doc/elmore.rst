@@ -145,7 +145,18 @@ test computes these three figures too and checks them against bands around them.
 Estimates against ngspice
 -------------------------
 
-This table is filled from the datasheet run.
+``make datasheets`` computes the estimate of every arc at the load of the datasheets' arc tables (23.4 fF) and
+sets it beside the worst delay over side states of the bench ``kit_compare`` on the same extracted netlist. The
+table below, and the Elmore column of each datasheet, come from that run. Nothing gates on the estimate.
+
+.. include:: elmore_estimates.rst
+
+The estimate is for a step at the input, while the bench drives ramps of 96.6 ps (20 to 80 %), so the time that
+the input takes to reach the switching threshold is missing from it. That share is largest where the cell's own
+RC is smallest, which is why INV_X1 comes out at 0.56 to 0.70 of the bench and the larger cells at 0.75 to 1.13.
+A falling arc of NAND4 gives the same estimate whichever input switches, because every inner node is taken to
+move from VDD, while in the bench the nodes below the switching input have already been discharged. So the
+estimate lies above the bench for A (nearest Y) and below it for D (nearest VSS).
 
 Use
 ---

@@ -2,10 +2,13 @@
 
 make datasheets runs signoff sim of the bench kit_compare over a sweep of loads, one output folder a corner, and
 then this module. It reads the figures of every run as signoff does (post.log, lines NAME = NUMBER), the rows of
-each corner's spec/values.csv, the cell areas of a signoff lvs run and the kit's typical Liberty, and writes
-doc/datasheets/CELL.rst and CELL.png. A file, run, corner, cell or figure that is missing or unreadable stops it.
+each corner's spec/values.csv, the cell areas of a signoff lvs run and the kit's typical Liberty, adds the Elmore
+estimate of every arc (laneslice.elmore) beside the bench's delay, and writes doc/datasheets/CELL.rst and CELL.png
+and the table of estimates for the design note. A file, run, corner, cell or figure that is missing or unreadable
+stops it.
 
-python -m laneslice.datasheet --run tt=FOLDER --run ss=FOLDER --areas REPORT --nominal 23.4f --out FOLDER [CELL...]
+python -m laneslice.datasheet --run tt=FOLDER --run ss=FOLDER --areas REPORT --nominal 23.4f --out FOLDER
+                              --elmore-table FILE [--plans FOLDER] [--netlists FOLDER] [CELL...]
 """
 
 import argparse
@@ -18,6 +21,7 @@ import sys
 import textwrap
 from pathlib import Path
 
+from . import elmore
 from . import table as cell_table
 
 BENCH = "kit_compare"
@@ -271,8 +275,26 @@ def arc_name(arc, output):
     return f"{pin} to {output}, {output} {'rising' if edge == 'rise' else 'falling'}"
 
 
-def datasheet(cell, entry, kit, runs, areas, nominal, picture):
-    """The text of doc/datasheets/CELL.rst."""
+def ratio(estimate, delay, where):
+    """Elmore estimate over the bench's delay."""
+    if not delay > 0:
+        raise DatasheetError(f"{where}: the bench's delay is {delay:g} ps, so no ratio can be taken")
+    return estimate / delay
+
+
+def elmore_delays(estimates, cell, corner, arcs):
+    """{arc: Elmore ps} of one cell at one corner, for exactly the arcs of the bench."""
+    found = estimates.get(corner, {}).get(cell)
+    if found is None:
+        raise DatasheetError(f"{cell}: no Elmore estimate at {corner}")
+    if sorted(found["arcs"]) != sorted(arcs):
+        missing = sorted(set(arcs) ^ set(found["arcs"]))[0]
+        raise DatasheetError(f"{cell}: the Elmore estimate at {corner} and the bench differ in the arc {arc_name(missing, '')}")
+    return {arc: found["arcs"][arc].delay_ps for arc in arcs}
+
+
+def datasheet(cell, entry, kit, runs, areas, nominal, picture, estimates):
+    """The text of doc/datasheets/CELL.rst; estimates is {corner: {cell: {"units", "arcs"}}} of laneslice.elmore."""
     pins = entry.get("pins", {})
     inputs = [pin for pin, kind in pins.items() if kind == "input"]
     output = next(pin for pin, kind in pins.items() if kind == "output")
@@ -310,7 +332,9 @@ def datasheet(cell, entry, kit, runs, areas, nominal, picture):
     lines += paragraph("Delay is taken from the input at 50 % to the output at 50 %. Peak current is the greatest "
                        "current drawn from the supply (VDD and VNW for ours, VDD for the kit's), and charge is the "
                        "charge drawn from it over the run of the arc. Each figure is the worst over the side inputs "
-                       "that let the output follow the input.")
+                       "that let the output follow the input. The Elmore column is the estimate of the design note "
+                       "\"Elmore delay estimate\" for our cell at the same load, the greatest over the same side "
+                       "inputs, and the ratio is that estimate over the bench's delay. It is compared only.")
     summary = []
     for corner in CORNERS:
         run = runs[corner]
@@ -318,11 +342,14 @@ def datasheet(cell, entry, kit, runs, areas, nominal, picture):
         where = f"{corner} cload={point['load']}"
         whole, arcs = cell_figures(point["figures"], cell, inputs, where, True)
         kit_whole, kit_arcs = cell_figures(point["figures"], kit, inputs, where, False)
+        estimated = elmore_delays(estimates, cell, corner, list(arcs))
         rows = [(arc_name(arc, output), f"{arcs[arc]['delay']:.1f}", f"{kit_arcs[arc]['delay']:.1f}",
+                 f"{estimated[arc]:.1f}", f"{ratio(estimated[arc], arcs[arc]['delay'], where):.2f}",
                  f"{arcs[arc]['peak']:.1f}", f"{kit_arcs[arc]['peak']:.1f}",
                  f"{arcs[arc]['charge']:.2f}", f"{kit_arcs[arc]['charge']:.2f}") for arc in arcs]
         lines += ["", f".. table:: {corner}, {run['conditions']}", ""]
-        lines += ["   " + text for text in rst_table(["Arc", "Delay ps", "kit", "Peak uA", "kit", "Charge fC", "kit"], rows)]
+        lines += ["   " + text for text in rst_table(["Arc", "Delay ps", "kit", "Elmore ps", "ratio", "Peak uA", "kit",
+                                                      "Charge fC", "kit"], rows)]
         slow, high = greatest(arcs, "delay"), greatest(arcs, "peak")
         lines += [""] + paragraph(f"At {corner} the slowest arc of {cell} is {arc_name(slow, output)} "
                                   f"({arcs[slow]['delay']:.1f} ps), and the greatest current is drawn on "
@@ -368,7 +395,64 @@ def datasheet(cell, entry, kit, runs, areas, nominal, picture):
                        f"{versions}:")
     lines += ["", *(f"    {record['command']}" for record in records), ""]
     lines += paragraph("The design note \"Kit comparison bench\" describes the bench and how its figures were checked.")
+    units = "; ".join(f"{corner} {estimates[corner][cell]['units'].nmos:.0f} and {estimates[corner][cell]['units'].pmos:.0f}"
+                      for corner in CORNERS)
+    lines += [""] + paragraph("The Elmore estimates were computed by the same generator from the cell's plan and its "
+                              "netlist of signoff extract, with the unit resistances of the bench unit_resistance in "
+                              f"ohm um (NMOS and PMOS: {units}).")
     return "\n".join(lines) + "\n"
+
+
+def elmore_table(names, table, runs, estimates, nominal):
+    """The text of the design note's table: every arc's Elmore estimate beside the bench's delay, at every corner."""
+    records = [runs[corner]["record"] for corner in CORNERS]
+    dates = " and ".join(dict.fromkeys(record["date"] for record in records))
+    lines = [f".. Generated by python -m laneslice.datasheet (make datasheets) on {dates}, from",
+             *(f"   {record['command']}" for record in records),
+             "   Edit the generator or run make datasheets again, not this file.", ""]
+    header = ["Cell", "Arc"] + [name for corner in CORNERS for name in (f"Elmore ps {corner}", "ngspice", "ratio")]
+    rows, ratios = [], {corner: [] for corner in CORNERS}
+    for cell in names:
+        pins = table[cell]["pins"]
+        inputs = [pin for pin, kind in pins.items() if kind == "input"]
+        output = next(pin for pin, kind in pins.items() if kind == "output")
+        found = {}
+        for corner in CORNERS:
+            point = runs[corner]["points"][nominal]
+            where = f"{corner} cload={point['load']}"
+            _, arcs = cell_figures(point["figures"], cell, inputs, where, True)
+            estimated = elmore_delays(estimates, cell, corner, list(arcs))
+            found[corner] = {arc: (estimated[arc], arcs[arc]["delay"], ratio(estimated[arc], arcs[arc]["delay"], where))
+                             for arc in arcs}
+        for arc in found[CORNERS[0]]:
+            row = [cell, arc_name(arc, output)]
+            for corner in CORNERS:
+                estimate, delay, share = found[corner][arc]
+                row += [f"{estimate:.1f}", f"{delay:.1f}", f"{share:.2f}"]
+                ratios[corner].append(share)
+            rows.append(row)
+    load = f"{nominal * 1e15:g} fF"
+    lines += [f".. table:: Elmore estimates and the bench's delays at {load}", ""]
+    lines += ["   " + text for text in rst_table(header, rows)]
+    spread = " and ".join(f"{min(ratios[corner]):.2f} to {max(ratios[corner]):.2f} at {corner}" for corner in CORNERS)
+    lines += [""] + paragraph(f"Over these {len(rows)} arcs the ratio of estimate to bench runs from {spread}.")
+    return "\n".join(lines) + "\n"
+
+
+def elmore_estimates(names, runs, nominal, plans, netlists):
+    """{corner: {cell: {"units", "arcs"}}} of laneslice.elmore at the load of the arc tables."""
+    found = {}
+    for corner in CORNERS:
+        try:
+            where = elmore.find_corner(corner)
+            units = elmore.unit_resistances(where)
+            found[corner] = {cell: {"units": units,
+                                    "arcs": elmore.estimates(cell, corner, nominal, Path(plans) / f"{cell}.json",
+                                                             Path(netlists) / f"{cell}.spice", units=units)}
+                             for cell in names}
+        except elmore.ElmoreError as error:
+            raise DatasheetError(f"Elmore estimate at {corner}: {error}") from None
+    return found
 
 
 def draw(cell, kit, inputs, runs, path):
@@ -423,6 +507,9 @@ def main(argv=None):
     parser.add_argument("--kit-lib", default=KIT_LIB)
     parser.add_argument("--table", default=cell_table.CELLS)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--elmore-table", required=True, help="the design note's table of Elmore estimates, written here")
+    parser.add_argument("--plans", default="build/plan", help="the cells' plans, CELL.json")
+    parser.add_argument("--netlists", default="build/extracted", help="the cells' netlists of signoff extract, CELL.spice")
     parser.add_argument("cells", nargs="*", help="default: every logic cell of the table with a kit cell")
     args = parser.parse_args(argv)
     try:
@@ -449,7 +536,9 @@ def main(argv=None):
             raise DatasheetError(f"{missing[0]}: {args.areas} gives no {missing[0]}.area_um2")
         areas |= kit_areas(args.kit_lib, list(kits.values()))
         out = Path(args.out)
-        texts = {cell: datasheet(cell, table[cell], kits[cell], runs, areas, nominal, f"{cell}.png") for cell in names}
+        estimates = elmore_estimates(names, runs, nominal, args.plans, args.netlists)
+        texts = {cell: datasheet(cell, table[cell], kits[cell], runs, areas, nominal, f"{cell}.png", estimates) for cell in names}
+        note = elmore_table(names, table, runs, estimates, nominal)
     except (DatasheetError, cell_table.TableError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -459,6 +548,8 @@ def main(argv=None):
         draw(cell, kits[cell], inputs, runs, out / f"{cell}.png")
         (out / f"{cell}.rst").write_text(text)
         print(f"datasheet: {cell} -> {out / cell}.rst and .png")
+    Path(args.elmore_table).write_text(note)
+    print(f"datasheet: Elmore estimates -> {args.elmore_table}")
     return 0
 
 
