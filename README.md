@@ -96,7 +96,7 @@ then runs `make check`.
 | `make platform`, `make block` | the ORFS platform of our cells in `build/platform/laneslice`, and the comparator placed and routed in `build/block` (the design note "The comparator block" in `doc/`), which signoff's routed check judges |
 | `make block-gds` | the block's GDS streamed again from the routed database with the cells' GDS as now built, without routing again |
 | `make picture` | `doc/comparator.png`, the routed block rendered by KLayout |
-| `make datasheets` | `doc/datasheets/CELL.rst` and `CELL.png` of each logic cell beside its kit cell, from `signoff sim` of the bench `kit_compare` over a sweep of loads at tt and ss (not part of `make check`) |
+| `make datasheets` | `doc/datasheets/CELL.rst` and `CELL.png` of each logic cell beside its kit cell, from `signoff sim` of the bench `kit_compare` over a sweep of loads at tt and ss, with the Elmore estimate of every arc (`laneslice/elmore.py`) and the design note's table of estimates `doc/elmore_estimates.rst` (not part of `make check`) |
 | `make cases` | the test cells of the gate assembly (`tests/cases/cells_cases.toml`) into `build/cases/`, which `signoff run signoff/cases.toml --only drc,lvs` judges in `make check` |
 
 Rules come from PDKMaster (`c4m-pdk-ihpsg13g2`), with a fallback for each rule to the kit's KLayout rule
@@ -107,14 +107,14 @@ the build stops on a value that breaks one.
 
 | path | holds |
 |---|---|
-| `laneslice/` | rules, template, cell table, the planner (`logic`, `networks`, `euler`, `plan`), CDL and site writers |
+| `laneslice/` | rules, template, cell table, the planner (`logic`, `networks`, `euler`, `plan`), CDL and site writers, the Elmore estimate and the datasheet generator |
 | `laneslice/char/` | the characteriser, the Liberty and Verilog writers and a Liberty comparison |
 | `klayout/python/laneslice_pcells/`, `klayout/pymacros/` | the PCell library `laneslice` (`mos_strip`, `tap`, `gate`), the gate assembly and its router, and the autorun macro |
 | `klayout/assemble.py`, `klayout/picture.py` | draws each cell of the table and writes it flat; renders a GDS to a picture |
 | `magic/lef.tcl`, `laneslice/lefbody.py` | writes a LEF abstract from a cell's GDS; adds the body pins of a logic cell or FILL |
 | `rtl/`, `flow/comparator/`, `flow/platform/` | the comparator's RTL, its structural netlist and ORFS design, and the files of our ORFS platform |
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed views, refreshed by `make views` |
-| `benches/` | sign-off benches: body supply order, tap isolation |
+| `benches/` | sign-off benches (body supply order, tap isolation, the kit comparison) and the unit resistance bench of the Elmore estimate |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with the inputs that the tests use in `cases/` |
 | `doc/` | design notes and the table of review findings |
