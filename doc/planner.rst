@@ -99,6 +99,40 @@ state, the fewest output columns that a walk from it still needs, and takes the 
 among the walks with the fewest in all. Without the key, the lecture's Example 3 keeps A, B, D, C, and with it
 becomes B, A, C, D. The fewest columns of the generated set are compared with a brute-force count as well.
 
+Explicit order
+~~~~~~~~~~~~~~
+
+A cell table entry can give the gate order itself, as ``order = ["D", "C", "B", "A"]``, and the planner then
+walks the strips in exactly that order. Every input is named once for each of its fingers (a folded NAND4 at
+INV_X1's widths needs ``["D", "D", "C", "B", "A", "A", "B", "C"]``). The order alone does not say which end of a
+chain is nearest the output, since a strip can be walked from either end. Of the arrangements of the chains that
+allow the order, the planner takes the one with the fewest breaks, then the one nearest to the order read as a
+stack, in which each chain takes its operands in the order that the key first names them, the first nearest the
+output. So NAND4 with ``order = ["D", "C", "B", "A"]`` has D nearest Y and A nearest VSS, and AOI22 with
+``["A2", "A1", "B1", "B2"]`` keeps A1 nearest Y, because A2 there would cost two breaks.
+
+The order must not cost a break that the search would not need. The planner refuses, with the cell named:
+
+- an order that names something other than an input, or leaves an input out
+- an input named more or fewer times than it has fingers
+- an order that no consistent Euler path with the search's fewest breaks follows
+- ``order`` beside ``share_output``, since an explicit order leaves nothing to rank
+- ``order`` in a cell that is planned in more than one stage
+- ``order`` beside ``active`` where no arrangement that keeps the active input nearest the output walks the strips
+  in that order
+
+NAND4 with ``active = "A"`` and ``order = ["D", "C", "B", "A"]`` is taken, as the stack A, B, C, D walked from
+VSS, while NAND3 with ``active = "B"`` and ``order = ["A", "B", "C"]`` is refused.
+
+An ``active`` that names no input is refused as well. Two orders can tie on some of the ranked measures. With
+``active = "A"``, NAND3's A B C and A C B have no break and three output columns each, and A B C wins because it
+moves no chain. With ``active = "B"``, B A C and A C B tie on breaks, columns and chains moved, and the literal order takes
+A C B, walked from VSS with B nearest Y. The design note "Activity and input order" gives the model that tells
+which of such orders switches less.
+
+Limits
+~~~~~~
+
 The search is bounded by count, and a plan that reaches a limit stops with a message naming the cell:
 
 =====================================  =========  ===================================

@@ -202,6 +202,37 @@ def fewest_breaks(pdn, pun, rank, most=None, budget=None, output=None):
     return None
 
 
+def fewest_breaks_in_order(pdn, pun, sequence, most=None, budget=None):
+    """(breaks, [Path]) of a walk that takes the gates exactly in sequence with the fewest breaks, or None if it
+    needs more than most."""
+    rank = {gate: at for at, gate in enumerate(dict.fromkeys(sequence))}
+    search = _Search(pdn, pun, rank, Budget() if budget is None else budget)
+    down = tuple(len(keys) for *_, keys in search.groups["pdn"])
+    up = tuple(len(keys) for *_, keys in search.groups["pun"])
+    if not sum(down) == sum(up) == len(sequence):
+        return None
+    for breaks in range(len(sequence) if most is None else min(most + 1, len(sequence))):
+        failed = set()
+
+        def walk(at, state):
+            if at == len(sequence):
+                return []
+            if (at, state) in failed:
+                return None
+            search.enter()
+            for after, step in search.successors(state, sequence[at]):
+                rest = walk(at + 1, after)
+                if rest is not None:
+                    return [step] + rest
+            failed.add((at, state))
+            return None
+
+        steps = walk(0, (None, None, down, up, breaks))
+        if steps is not None:
+            return breaks, _paths(search, steps)
+    return None
+
+
 def _paths(search, steps):
     left = {network: [list(keys) for *_, keys in found] for network, found in search.groups.items()}
     paths = []
@@ -266,6 +297,35 @@ class Choice:
     paths: list
     pdn: object
     pun: object
+
+
+def ordered(tree, sizes, folds, output, sequence, fixed=None, budget=None):
+    """The Choice whose strips walk the gates exactly in sequence, with no more breaks than the search's best.
+
+    Of the arrangements that allow the sequence, the fewest breaks win, then the fewest chains arranged otherwise
+    than sequence reads them as a stack (each chain's operands in the order first named, the first nearest the
+    output), then the fewest output columns. fixed stays first in its chains, as in best.
+    """
+    budget = Budget() if budget is None else budget
+    rank = {gate: at for at, gate in enumerate(dict.fromkeys(sequence))}
+    most = best(tree, sizes, folds, output, rank, fixed, budget).breaks
+    stack = networks.ranked(tree, sequence)
+    chosen, chosen_key = None, None
+    for arrangement in networks.arrangements(tree, fixed):
+        pdn = networks.network(tree, "pdn", arrangement, sizes, folds, output)
+        pun = networks.network(tree, "pun", arrangement, sizes, folds, output)
+        found = fewest_breaks_in_order(pdn, pun, sequence, most, budget)
+        if found is None:
+            continue
+        breaks, paths = found
+        differs = sum(1 for path, order in arrangement.items() if tuple(order) != stack[path])
+        key = (breaks, differs, output_columns(paths, output))
+        if chosen is None or key < chosen_key:
+            chosen = Choice(breaks, key[2], networks.moved(arrangement), list(sequence), arrangement, paths, pdn, pun)
+            chosen_key = key
+    if chosen is None:
+        raise SearchError(f"no consistent Euler path with {most} break{'s' * (most != 1)} has the gate order {' '.join(sequence)}")
+    return chosen
 
 
 def best(tree, sizes, folds, output, rank, fixed=None, budget=None, share_output=False):

@@ -118,6 +118,22 @@ def arrangements(tree, fixed=None):
         yield dict(combination)
 
 
+def ranked(tree, order):
+    """The arrangement in which every chain takes its operands in the order that order first names them.
+
+    An operand that holds several signals stands where the earliest of them is named, and the first operand of a
+    chain sits nearest the output.
+    """
+    first = {}
+    for at, signal in enumerate(order):
+        first.setdefault(signal, at)
+    arrangement = {}
+    for path, (_, count) in chains(tree).items():
+        place = [min(first[name] for name in logic.literals(_at(tree, path + (index,)))) for index in range(count)]
+        arrangement[path] = tuple(sorted(range(count), key=place.__getitem__))
+    return arrangement
+
+
 def arrangement_count(tree, fixed=None):
     """How many arrangements `arrangements` gives, without making them."""
     count = 1

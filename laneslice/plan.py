@@ -37,6 +37,10 @@ def _width(entry, key, name):
     return float(value)
 
 
+def times(count):
+    return {1: "once", 2: "twice"}.get(count, f"{count} times")
+
+
 def drive(name):
     """The n of a cell named ..._Xn, else 1."""
     found = re.search(r"_X(\d+)$", name)
@@ -73,13 +77,27 @@ def joined(runs, output, rail):
     return sorted(net for net in set(seen) if net not in (output, rail) and seen.count(net) > 1)
 
 
-def plan_stage(stage, wn, wp, limits, active=None, budget=None, share_output=False):
+def plan_stage(stage, wn, wp, limits, active=None, budget=None, share_output=False, order=None):
     sizes = networks.widths(stage.tree, wn, wp)
     folds = networks.fingers(stage.tree, sizes, limits["nmos"], limits["pmos"])
     signals = stage.signals()
-    rank = {signal: at for at, signal in enumerate(signals)}
     fixed = active if active in signals else None
-    choice = euler.best(stage.tree, sizes, folds, stage.output, rank, fixed, budget, share_output)
+    if order is not None:
+        for signal in signals:
+            if (count := order.count(signal)) != folds[signal]:
+                raise euler.SearchError(f"the order names {signal} {times(count)}, and {signal} has {folds[signal]} "
+                                        f"finger{'s' * (folds[signal] > 1)}, so it must name it {times(folds[signal])}")
+        try:
+            choice = euler.ordered(stage.tree, sizes, folds, stage.output, order, fixed, budget)
+        except euler.SearchError:
+            if fixed is None:
+                raise
+            euler.ordered(stage.tree, sizes, folds, stage.output, order, None, budget)
+            raise euler.SearchError(f"active = {fixed!r} and the order conflict, since no arrangement with {fixed} nearest "
+                                    f"the output walks the strips in the order {' '.join(order)}") from None
+    else:
+        rank = {signal: at for at, signal in enumerate(signals)}
+        choice = euler.best(stage.tree, sizes, folds, stage.output, rank, fixed, budget, share_output)
     nmos = run_nets(choice.paths, "pdn", choice.pdn, stage.output)
     pmos = run_nets(choice.paths, "pun", choice.pun, stage.output)
     starts, at = [], 0
@@ -101,6 +119,24 @@ def plan_stage(stage, wn, wp, limits, active=None, budget=None, share_output=Fal
         "nmos": {"runs": nmos, "joined": joined(nmos, stage.output, "VSS")},
         "pmos": {"runs": pmos, "joined": joined(pmos, stage.output, "VDD")},
     }
+
+
+def given_order(name, entry, inputs, stages):
+    """The gate order that the cell table gives, checked against the inputs, or None."""
+    order = entry.get("order")
+    if order is None:
+        return None
+    if not isinstance(order, list) or not order or not all(isinstance(signal, str) for signal in order):
+        raise PlanError(f"cell {name}: order = {order!r} is no list of input names")
+    if strangers := [signal for signal in order if signal not in inputs]:
+        raise PlanError(f"cell {name}: the order names {strangers[0]!r}, which is no input")
+    if missing := [signal for signal in inputs if signal not in order]:
+        raise PlanError(f"cell {name}: the order leaves out the input {missing[0]}")
+    if len(stages) != 1:
+        raise PlanError(f"cell {name}: an order is taken only by a cell of one stage, and its function is planned in {len(stages)}")
+    if entry.get("share_output", False) is True:
+        raise PlanError(f"cell {name}: order and share_output are both given, and an explicit order leaves nothing to rank")
+    return order
 
 
 def plan_cell(name, entry, table, limits):
@@ -126,6 +162,7 @@ def plan_cell(name, entry, table, limits):
     active = entry.get("active")
     if active is not None and active not in inputs:
         raise PlanError(f"cell {name}: the high-activity input {active!r} is no input")
+    order = given_order(name, entry, inputs, stages)
     strips = entry.get("strips", "rails")
     if strips not in ("rails", "channel"):
         raise PlanError(f"cell {name}: strips = {strips!r} is neither \"rails\" nor \"channel\"")
@@ -134,7 +171,7 @@ def plan_cell(name, entry, table, limits):
         raise PlanError(f"cell {name}: share_output = {share_output!r} is neither true nor false")
     budget = euler.Budget()
     try:
-        planned = [plan_stage(stage, wn, wp, limits, active, budget, share_output) for stage in stages]
+        planned = [plan_stage(stage, wn, wp, limits, active, budget, share_output, order) for stage in stages]
     except euler.SearchError as error:
         raise PlanError(f"cell {name}: {error}") from None
     return base | {"fixed": False, "reference": {"wn": round(wn, 6), "wp": round(wp, 6), "drive": drive(name)},

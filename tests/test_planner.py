@@ -237,6 +237,97 @@ def test_active_input_stays_nearest_the_output():
         assert "Y" in ends
 
 
+def nmos_stack(entry, name="CELL"):
+    """(gate order, [gates of the NMOS stack from Y to VSS]) of a single-stage cell whose PDN is one chain."""
+    (stage,) = plan.plan_cell(name, entry, {}, LIMITS)["stages"]
+    devices = {device["drain"]: device for run in stage["nmos"]["runs"] for device in run["devices"]}
+    stack, net = [], stage["output"]
+    while net != "VSS":
+        stack.append(devices[net]["gate"])
+        net = devices[net]["source"]
+    return stage["order"], stack
+
+
+NAND4_STUDY = {"function": "Y = !(A & B & C & D)", "wn_ref": 0.235, "wp_ref": 0.62, "pins": {name: "input" for name in "ABCD"} | {"Y": "output"}}
+
+
+def test_explicit_order_is_the_gate_order_and_the_stack():
+    assert nmos_stack(NAND4_STUDY | {"order": ["D", "C", "B", "A"]}) == (["D", "C", "B", "A"], ["D", "C", "B", "A"])
+    assert nmos_stack(NAND4_STUDY | {"order": ["B", "D", "A", "C"]}) == (["B", "D", "A", "C"], ["B", "D", "A", "C"])
+    # written the other way round, the same order gives the same stack
+    reversed_entry = NAND4_STUDY | {"function": "Y = !(D & C & B & A)", "pins": {name: "input" for name in "DCBA"} | {"Y": "output"}}
+    assert nmos_stack(reversed_entry | {"order": ["D", "C", "B", "A"]}) == (["D", "C", "B", "A"], ["D", "C", "B", "A"])
+    assert nmos_stack(reversed_entry | {"order": ["A", "B", "C", "D"]}) == (["A", "B", "C", "D"], ["A", "B", "C", "D"])
+
+
+def test_active_input_with_an_order_that_keeps_it_nearest_the_output():
+    # the stack A B C D walked from VSS has the gate order D C B A
+    assert nmos_stack(NAND4_STUDY | {"active": "A", "order": ["D", "C", "B", "A"]}) == (["D", "C", "B", "A"], ["A", "B", "C", "D"])
+
+
+def test_study_cells_of_the_case_table():
+    table = plan.read_table(REPO / "tests" / "cases" / "cells_cases.toml")
+    assert nmos_stack(table["ACT_NAND4_OUT"])[1] == ["A", "B", "C", "D"]
+    assert nmos_stack(table["ACT_NAND4_RAIL"]) == (["D", "C", "B", "A"], ["D", "C", "B", "A"])
+    for name in ("ACT_NAND4_OUT", "ACT_NAND4_RAIL"):
+        (stage,) = plan.plan_cell(name, table[name], table, LIMITS)["stages"]
+        assert stage["fingers"] == {name: 1 for name in "ABCD"} and stage["breaks"] == []
+        assert {device["width"] for run in stage["nmos"]["runs"] for device in run["devices"]} == {0.94}
+
+
+def test_explicit_order_of_a_folded_cell_names_every_finger():
+    entry = NAND4 | {"order": ["D", "D", "C", "B", "A", "A", "B", "C"]}
+    (stage,) = plan.plan_cell("NAND4", entry, {}, LIMITS)["stages"]
+    assert stage["order"] == ["D", "D", "C", "B", "A", "A", "B", "C"] and stage["breaks"] == []
+    with pytest.raises(plan.PlanError, match="the order names A once, and A has 2 fingers, so it must name it twice"):
+        plan.plan_cell("NAND4", NAND4 | {"order": ["D", "C", "B", "A"]}, {}, LIMITS)
+
+
+def test_explicit_order_takes_the_arrangement_without_a_break():
+    # AOI22's A2 A1 B1 B2 needs A1 nearest Y, although the order names A2 first
+    entry = {"function": "Y = !(A1 & A2 | B1 & B2)", "wn_ref": 0.3, "wp_ref": 0.555,
+             "pins": {name: "input" for name in ("A1", "A2", "B1", "B2")} | {"Y": "output"}}
+    (stage,) = plan.plan_cell("AOI22", entry | {"order": ["A2", "A1", "B1", "B2"]}, {}, LIMITS)["stages"]
+    assert stage["order"] == ["A2", "A1", "B1", "B2"] and stage["breaks"] == []
+    assert [run["nets"] for run in stage["nmos"]["runs"]] == [["VSS", "n1", "Y", "n2", "VSS"]]
+
+
+AOI22_ENTRY = {"function": "Y = !(A1 & A2 | B1 & B2)", "wn_ref": 0.3, "wp_ref": 0.555,
+               "pins": {name: "input" for name in ("A1", "A2", "B1", "B2")} | {"Y": "output"}}
+NAND3_ENTRY = {"function": "Y = !(A & B & C)", "wn_ref": 0.3, "wp_ref": 0.62, "pins": {name: "input" for name in "ABC"} | {"Y": "output"}}
+
+
+@pytest.mark.parametrize("entry, message", [
+    (NAND4_STUDY | {"order": ["D", "C", "B", "E"]}, "cell BAD: the order names 'E', which is no input"),
+    (NAND4_STUDY | {"order": ["D", "C", "B", "Y"]}, "the order names 'Y', which is no input"),
+    (NAND4_STUDY | {"order": ["D", "C", "B"]}, "cell BAD: the order leaves out the input A"),
+    (NAND4_STUDY | {"order": ["D", "C", "B", "A", "A"]}, "the order names A twice, and A has 1 finger, so it must name it once"),
+    (NAND4_STUDY | {"order": "D C B A"}, "order = 'D C B A' is no list of input names"),
+    (NAND4_STUDY | {"order": []}, "is no list of input names"),
+    (NAND4_STUDY | {"order": ["D", "C", "B", 1]}, "is no list of input names"),
+    (AOI22_ENTRY | {"order": ["A1", "B1", "A2", "B2"]}, "cell BAD: no consistent Euler path with 0 breaks has the gate order A1 B1 A2 B2"),
+    (AOI22_ENTRY | {"order": ["A2", "A1", "B1", "B2"], "share_output": True}, "order and share_output are both given"),
+    ({"function": "X = A & B", "pins": {"A": "input", "B": "input", "X": "output"}, "order": ["A", "B"]},
+     "an order is taken only by a cell of one stage, and its function is planned in 2"),
+    (NAND3_ENTRY | {"order": ["A", "B", "C"], "active": "B"},
+     "cell BAD: active = 'B' and the order conflict, since no arrangement with B nearest the output walks the strips in the order A B C"),
+    (NAND3_ENTRY | {"active": "D"}, "cell BAD: the high-activity input 'D' is no input"),
+])
+def test_bad_orders_fail(entry, message):
+    reference = {"INV_X1": {"wn_ref": 0.74, "wp_ref": 1.12}}
+    with pytest.raises(plan.PlanError, match=message):
+        plan.plan_cell("BAD", entry, reference, LIMITS)
+
+
+def test_a_break_that_the_function_needs_is_kept():
+    # BREAK1 needs one break, and an order with one break is taken
+    entry = {"function": "Y = !(A & (B & C | D & E))", "wn_ref": 0.39, "wp_ref": 0.96,
+             "pins": {name: "input" for name in "ABCDE"} | {"Y": "output"}}
+    (written,) = plan.plan_cell("BREAK1", entry, {}, LIMITS)["stages"]
+    (stage,) = plan.plan_cell("BREAK1", entry | {"order": written["order"][::-1]}, {}, LIMITS)["stages"]
+    assert len(stage["breaks"]) == len(written["breaks"]) == 1 and stage["order"] == written["order"][::-1]
+
+
 # sizing, "Transistor sizing of a logic gate"
 
 def widths_by_signal(function, wn, wp):
