@@ -21,7 +21,7 @@ CORNERS := tt ss
 LIB := $(CORNERS:%=build/views/lib/laneslice_%.lib)
 VERILOG := $(CELLS:%=build/views/verilog/%.v)
 
-.PHONY: all setup rules template plan cdl gds lef extract char verilog library views cases platform block block-gds picture proof datasheets test signoff check clean
+.PHONY: all setup rules template plan cdl gds lef extract char verilog library views cases activity platform block block-gds picture proof datasheets test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -138,7 +138,7 @@ picture: $(BLOCK)/6_final.odb
 
 # test cells of the gate assembly (tests/cases/cells_cases.toml), judged by signoff/cases.toml
 CASE_TABLE := tests/cases/cells_cases.toml
-CASES := BREAK1 FOLD2 FOLD1
+CASES := BREAK1 FOLD2 FOLD1 ACT_NAND4_OUT ACT_NAND4_RAIL ACT_NAND2
 cases: $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/cells/%.cdl) $(CASES:%=build/cases/lef/%.lef)
 build/cases/plan/%.json: $(CASE_TABLE) laneslice/plan.py laneslice/table.py laneslice/networks.py laneslice/euler.py laneslice/logic.py build/template.json
 	$(PYTHON) -m laneslice.plan --table $(CASE_TABLE) build/template.json build/cases/plan $*
@@ -158,6 +158,15 @@ cases: build/cases/strips.done
 build/cases/strips.done: $(STRIP_TABLE) klayout/strip_cases.py klayout/python/laneslice_pcells/*.py build/template.json
 	klayout -zz -rd table=$(STRIP_TABLE) -rd out=build/cases -r klayout/strip_cases.py
 	touch $@
+
+# The activity study's test cells, extracted for ngspice, and the input-order study of the two NAND4 test cells,
+# which writes doc/activity_figures.rst. It takes about half a minute, two ngspice runs at a time, so make check
+# leaves it out; the NAND2 comparison with ngspice is a test.
+ACTIVITY_CASES := ACT_NAND2 ACT_NAND4_OUT ACT_NAND4_RAIL
+$(ACTIVITY_CASES:%=build/extracted/%.spice): build/extracted/%.spice: build/cases/gds/%.gds build/cases/cells/%.cdl signoff/cases.toml
+	signoff extract signoff/cases.toml $*
+activity: $(ACTIVITY_CASES:%=build/extracted/%.spice) $(ACTIVITY_CASES:%=build/cases/plan/%.json) .venv/done
+	$(PYTHON) -m laneslice.activity_study build/activity doc/activity_figures.rst
 
 # the comparator netlist of our own cells against its RTL, proven equal by Yosys
 proof:
@@ -180,7 +189,7 @@ datasheets: $(GDS) .venv/done
 	$(PYTHON) -m laneslice.datasheet $(foreach corner,$(CORNERS),--run $(corner)=build/datasheets/$(corner)) --areas build/datasheets/lvs/report.json \
 		--nominal $(DATASHEET_NOMINAL) --out doc/datasheets
 
-test: library cases block
+test: library cases block build/extracted/ACT_NAND2.spice
 	$(PYTHON) -m pytest -q tests
 
 signoff: library cases block

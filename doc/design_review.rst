@@ -3,8 +3,8 @@ Review findings
 
 The design review of the plan found ten faults (R1 to R10). A second review added the case of the body supply
 order (B1), and a review of the gate and block work added R11 to R16. A third review, of what had landed up to the
-block, found R17 and R22 to R36. R18 to R20 of the plan's review came with the kit comparison, and R21, of the
-activity study, is not built yet. Each row gives the failing case in short, the fix that the project carries, and
+block, found R17 and R22 to R36. R18 to R20 of the plan's review came with the kit comparison, and R21 with the
+activity study. Each row gives the failing case in short, the fix that the project carries, and
 the test or run that covers it. Where the part is not built yet, the row names the part that will carry the test,
 and the part is listed in ``signoff/pending``.
 
@@ -214,6 +214,17 @@ and the part is listed in ``signoff/pending``.
      - Only levers that fit a cell's sites were tried, and each attempt is recorded in the note on sizing. An unmet
        row would stay a listed miss with three recorded attempts.
      - the note on sizing, and ``spec`` in every ``signoff run``.
+   * - R21
+     - medium
+     - The lecture's 0.09 and 0.02 are the output of the first gate of a chain, a static node with probability
+       p0 x p1. An inner stack node charges, discharges or holds, so p0 x p1 is wrong there. For a NAND2 with inputs
+       of 0.5 and 0.2, the inner node rises with probability 0.133 with the 0.5 input nearest the output and 0.083
+       with it nearest the rail.
+     - p0 x p1 for gate outputs only. Inner nodes take r c / (r + c) from the vectors that discharge and charge them,
+       read from the cell's plan, and the study reports what it measures, including that ``active`` picks the order
+       that switches more for the NAND2 of this row.
+     - ``tests/test_activity.py`` (the lecture's figures, the NAND2 case, and ngspice against the model on the test
+       cell ACT_NAND2), and ``make activity`` for the note "Activity and input order".
    * - R22
      - medium
      - Layout numbers were typed again outside the template: the track pitches and offsets in ``make_tracks.tcl``,

@@ -78,3 +78,21 @@ def test_garbled_fixed_cell(tmp_path, old, new, words):
     run = table("--table", garbled, "cells")
     assert run.returncode == 1 and not run.stdout
     assert words in run.stderr, run.stderr
+
+
+def test_case_cells_are_drawn_and_judged_alike():
+    # the Makefile's CASES, the case table and signoff/cases.toml name the same test cells, with the plan's ports
+    import re
+
+    from laneslice import plan
+
+    makefile = (REPO / "Makefile").read_text()
+    drawn = re.search(r"^CASES := (.*)$", makefile, re.M)[1].split()
+    table_path = REPO / "tests" / "cases" / "cells_cases.toml"
+    cases = plan.read_table(table_path)
+    config = tomllib.loads((REPO / "signoff" / "cases.toml").read_text())
+    judged = [name for name in config["library"]["cells"] if name in cases]
+    assert drawn == list(cases) == judged
+    ports = {entry["name"]: entry["ports"].split() for entry in config["cell"]}
+    for name in drawn:
+        assert ports[name] == plan.ports(name, cases[name]), name

@@ -23,3 +23,30 @@ sites = 4
 wn_ref = 2.96
 wp_ref = 2.4
 pins = { A = "input", Y = "output" }
+
+# The activity study's cells, at the library NAND4's widths. ACT_NAND4_OUT keeps the high-activity input A nearest
+# Y in the NMOS stack, and ACT_NAND4_RAIL is given the gate order that puts A nearest VSS.
+[ACT_NAND4_OUT]
+function = "Y = !(A & B & C & D)"
+sites = 6
+wn_ref = 0.235
+wp_ref = 0.62
+active = "A"
+pins = { A = "input", B = "input", C = "input", D = "input", Y = "output" }
+
+[ACT_NAND4_RAIL]
+function = "Y = !(A & B & C & D)"
+sites = 6
+wn_ref = 0.235
+wp_ref = 0.62
+order = ["D", "C", "B", "A"]
+pins = { A = "input", B = "input", C = "input", D = "input", Y = "output" }
+
+# The two-stack of the activity model's comparison with ngspice, with the NAND4's device widths (0.94 um NMOS,
+# 0.62 um PMOS). A is nearest Y.
+[ACT_NAND2]
+function = "Y = !(A & B)"
+sites = 4
+wn_ref = 0.47
+wp_ref = 0.62
+pins = { A = "input", B = "input", Y = "output" }

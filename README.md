@@ -98,6 +98,7 @@ then runs `make check`.
 | `make picture` | `doc/comparator.png`, the routed block rendered by KLayout |
 | `make datasheets` | `doc/datasheets/CELL.rst` and `CELL.png` of each logic cell beside its kit cell, from `signoff sim` of the bench `kit_compare` over a sweep of loads at tt and ss (not part of `make check`) |
 | `make cases` | the test cells of the gate assembly (`tests/cases/cells_cases.toml`) into `build/cases/`, which `signoff run signoff/cases.toml --only drc,lvs` judges in `make check` |
+| `make activity` | `doc/activity_figures.rst`: the activity model against ngspice on a NAND2 test cell, and the two input orders of a NAND4 test cell under random inputs (the design note "Activity and input order"; not part of `make check`) |
 
 Rules come from PDKMaster (`c4m-pdk-ihpsg13g2`), with a fallback for each rule to the kit's KLayout rule
 table. The Liberty files are built, written and read back with liberty-parser, a Liberty library from PyPI. The template (`laneslice/template.toml`) holds every shared number with its derivation from the rules, and
@@ -107,7 +108,7 @@ the build stops on a value that breaks one.
 
 | path | holds |
 |---|---|
-| `laneslice/` | rules, template, cell table, the planner (`logic`, `networks`, `euler`, `plan`), CDL and site writers |
+| `laneslice/` | rules, template, cell table, the planner (`logic`, `networks`, `euler`, `plan`), CDL and site writers, and the activity model and its study (`activity`, `activity_study`) |
 | `laneslice/char/` | the characteriser, the Liberty and Verilog writers and a Liberty comparison |
 | `klayout/python/laneslice_pcells/`, `klayout/pymacros/` | the PCell library `laneslice` (`mos_strip`, `tap`, `gate`), the gate assembly and its router, and the autorun macro |
 | `klayout/assemble.py`, `klayout/picture.py` | draws each cell of the table and writes it flat; renders a GDS to a picture |
