@@ -223,8 +223,10 @@ and the part is listed in ``signoff/pending``.
      - p0 x p1 for gate outputs only. Inner nodes take r c / (r + c) from the vectors that discharge and charge them,
        read from the cell's plan, and the study reports what it measures, including that ``active`` picks the order
        that switches more for the NAND2 of this row.
-     - ``tests/test_activity.py`` (the lecture's figures, the NAND2 case, and ngspice against the model on the test
-       cell ACT_NAND2), and ``make activity`` for the note "Activity and input order".
+     - ``tests/test_activity.py``: ``test_intermediate_node_of_the_reordered_chain`` and
+       ``test_chain_and_tree_of_and2`` (the lecture's figures), ``test_nand2_of_the_review`` (0.133 and 0.083),
+       and ``test_ngspice_rises_match_the_replay_and_the_model`` (ngspice against the model on the test cell
+       ACT_NAND2), and ``make activity`` for the note "Activity and input order".
    * - R22
      - medium
      - Layout numbers were typed again outside the template: the track pitches and offsets in ``make_tracks.tcl``,
