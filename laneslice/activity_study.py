@@ -13,7 +13,6 @@ import datetime
 import math
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -139,19 +138,11 @@ def simulate(folder, setup, corner, vectors, kit=KIT):
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(Path(kit) / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "run.sp").write_text(deck(setup, corner, vectors, kit))
-    if not shutil.which("ngspice"):
-        raise StudyError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise StudyError(f"ngspice exited with {run.returncode}; see {folder / 'run.log'}")
     try:
-        session.check_log(run.stdout + run.stderr, [setup.cell])
+        session.run_batch(folder, "run.sp", [setup.cell], kit, "run.log")
     except session.SessionError as error:
-        raise StudyError(f"{setup.cell}: {error}; see {folder / 'run.log'}") from None
+        raise StudyError(f"{setup.cell}: {error}") from None
     return read_waves(folder / "waves.txt", probes(setup))
 
 

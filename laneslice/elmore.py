@@ -17,7 +17,6 @@ import operator
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -611,20 +610,12 @@ def run_bench(deck, folder, corner, kit=KIT):
     deck, folder = Path(deck), Path(folder)
     if not deck.is_file():
         raise ElmoreError(f"bench {deck} does not exist")
-    if not shutil.which("ngspice"):
-        raise ElmoreError("ngspice is not on PATH")
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copy(Path(kit) / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     (folder / "corner.inc").write_text(corner_lines(corner, kit))
     shutil.copy(deck, folder / "bench.sp")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / "bench.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise ElmoreError(f"ngspice exited with {done.returncode}; see {folder / 'bench.log'}")
     try:
-        session.check_log(done.stdout + done.stderr, ["unit"])
+        session.run_batch(folder, "bench.sp", ["unit"], kit, "bench.log")
         wave = session.read_wave(folder / "unit.txt", ["v(yn)", "v(yp)"])
         return unit_from_wave(wave["time"], wave["v(yn)"], wave["v(yp)"], corner.vdd)
     except (session.SessionError, MeasureError) as error:
@@ -680,7 +671,6 @@ def node_check(cell, net, corner, netlist_path, folder, kit=KIT):
 
     # the netlist with its inner nets as ports, so that the bench can hold them
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(kit) / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     text = re.sub(r"\n\+", " ", netlist_path.read_text(errors="replace"))
     text = re.sub(rf"(?im)^(\.subckt\s+{re.escape(cell)}\s.*)$", lambda found: f"{found[1]} {' '.join(inner)}", text, count=1)
     (folder / "cell.spice").write_text(text)
@@ -696,15 +686,8 @@ def node_check(cell, net, corner, netlist_path, folder, kit=KIT):
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "tran 2p 4n 0 2p", f"wrdata wave.txt {probe}",
               "echo laneslice: node done", "quit", ".endc", ".end"]
     (folder / "node.sp").write_text("\n".join(lines) + "\n")
-    if not shutil.which("ngspice"):
-        raise ElmoreError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "node.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    (folder / "node.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise ElmoreError(f"ngspice exited with {done.returncode}; see {folder / 'node.log'}")
     try:
-        session.check_log(done.stdout + done.stderr, ["node"])
+        session.run_batch(folder, "node.sp", ["node"], kit, "node.log")
         wave = session.read_wave(folder / "wave.txt", [probe])
         time, amperes = wave["time"], wave[probe]
         standing = (amperes[(time > 0.5e-9) & (time < 1e-9)].mean() + amperes[time > 3.5e-9].mean()) / 2

@@ -156,6 +156,29 @@ def check_log(text, expected):
             raise SessionError(f"ngspice stopped before it finished {name}")
 
 
+def run_batch(folder, deck, expected, kit, log):
+    """Run ngspice -b on deck in folder, one thread, with the kit's .spiceinit beside it; returns what it printed.
+
+    ngspice's output goes to folder/log, and a nonzero exit, an error line or a marker ' NAME done' of expected
+    that never came raises SessionError.
+    """
+    folder = Path(folder)
+    if not shutil.which("ngspice"):
+        raise SessionError("ngspice is not on PATH")
+    shutil.copy(Path(kit) / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=environment)
+    text = done.stdout + done.stderr
+    (folder / log).write_text(text)
+    if done.returncode:
+        raise SessionError(f"ngspice exited with {done.returncode}; see {folder / log}")
+    try:
+        check_log(text, expected)
+    except SessionError as error:
+        raise SessionError(f"{error}; see {folder / log}") from None
+    return text
+
+
 def read_wave(path, columns):
     """{column name: values} of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
