@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import table as cell_table
-from .char import measure
+from .char import measure, session
 from .char.measure import MeasureError
 from .kitbench import MARK, KitBenchError, logic_cells, node, runs
 
@@ -52,30 +52,6 @@ def manifest(text):
     return found
 
 
-def read_wave(path, columns, owners):
-    """The run's waveforms; a missing column names the cell whose waveform it is."""
-    if not path.is_file():
-        raise MeasureError(f"{path.name} was not written")
-    lines = path.read_text(errors="replace").split("\n")
-    header = lines[0].split()
-    absent = [column for column in columns if column not in header]
-    if absent:
-        cells = sorted({owners[column] for column in absent})
-        raise MeasureError(f"{path.name} holds no waveform of {', '.join(cells)} ({' '.join(absent)})")
-    if header != ["time", *columns]:
-        raise MeasureError(f"{path.name} holds {' '.join(header)}, not time and {' '.join(columns)}")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(rows) < 2 or any(len(row) != len(header) for row in rows):
-        raise MeasureError(f"{path.name} is cut short or garbled")
-    try:
-        data = np.array(rows, float).T
-    except ValueError:
-        raise MeasureError(f"{path.name} holds a value that is no number") from None
-    if not np.isfinite(data).all():
-        raise MeasureError(f"{path.name} holds a value that is not finite")
-    return dict(zip(header, data))
-
-
 def edge_of(time, volts, current, t_input, rising, vdd, what):
     """Delay, peak current and charge drawn of one output edge."""
     before, after = (0.0, vdd) if rising else (vdd, 0.0)
@@ -93,7 +69,7 @@ def measure_run(folder, run, vdd, end):
     pin, ours, theirs = f"v({node(cell, run.pin)})", f"v({node(cell, run.output)})", f"v({node(kit, run.output)})"
     vdd_ours, vnw_ours, vdd_theirs = f"i(vdd_{cell})", f"i(vnw_{cell})", f"i(vdd_{kit})"
     owners = {pin: run.cell, ours: run.cell, theirs: run.kit, vdd_ours: run.cell, vnw_ours: run.cell, vdd_theirs: run.kit}
-    wave = read_wave(Path(folder) / f"kc{run.number}.txt", list(owners), owners)
+    wave = session.read_wave(Path(folder) / f"kc{run.number}.txt", list(owners), owners)
     time = wave["time"]
     if time[-1] < end * (1 - ROUNDED):
         raise MeasureError(f"kc{run.number}.txt ends at {time[-1] * 1e9:.4g} ns, before the runs' end at {end * 1e9:.4g} ns")

@@ -256,6 +256,18 @@ def test_wave_reader_on_broken_files(tmp_path):
         session.read_wave(write_wave(tmp_path / "cut.txt", ["time", *columns], [[0, 0, 1.2], [1e-9, 1.2]]), columns)
     with pytest.raises(MeasureError, match="no number"):
         session.read_wave(write_wave(tmp_path / "text.txt", ["time", *columns], [[0, 0, 1.2], [1e-9, "nan(", 0]]), columns)
+    for value in ("nan", "inf", "-inf"):
+        with pytest.raises(MeasureError, match="not finite"):
+            session.read_wave(write_wave(tmp_path / "odd.txt", ["time", *columns], [[0, 0, 1.2], [1e-9, value, 0]]), columns)
+
+
+def test_wave_reader_names_the_owner_of_a_missing_column(tmp_path):
+    columns = ["v(a)", "v(y)", "v(z)"]
+    path = write_wave(tmp_path / "two.txt", ["time", "v(a)"], [[0, 0], [1e-9, 1.2]])
+    with pytest.raises(MeasureError, match=r"holds no waveform of CELL, KIT \(v\(y\) v\(z\)\)"):
+        session.read_wave(path, columns, {"v(a)": "CELL", "v(y)": "KIT", "v(z)": "CELL"})
+    with pytest.raises(MeasureError, match="not time"):
+        session.read_wave(path, columns)
 
 
 def inverter_cell(netlist=Path("INV.spice")):

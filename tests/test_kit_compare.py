@@ -235,7 +235,7 @@ def test_missing_file_fails(tmp_path, post):
     (folder / "kc44.txt").unlink()
     code, figures, err = post(folder)
     assert code == 1 and not figures
-    assert "OAI21 and sg13g2_o21ai_1, arc B1 rise side A1:1 A2:1: kc44.txt was not written" in err
+    assert "OAI21 and sg13g2_o21ai_1, arc B1 rise side A1:1 A2:1: " in err and "/kc44.txt was not written" in err
 
 
 def test_kit_cell_missing_from_a_waveform_file_is_named(tmp_path, post):

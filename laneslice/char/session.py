@@ -179,13 +179,20 @@ def run_batch(folder, deck, expected, kit, log):
     return text
 
 
-def read_wave(path, columns):
-    """{column name: values} of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wave(path, columns, owners=None):
+    """{column name: values} of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    owners, {column: cell}, names the cell whose waveform is missing when a column is absent.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} was not written")
     lines = path.read_text(errors="replace").split("\n")
     header = lines[0].split()
+    absent = [column for column in columns if column not in header]
+    if owners and absent:
+        cells = sorted({owners.get(column, "an unknown cell") for column in absent})
+        raise MeasureError(f"{path} holds no waveform of {', '.join(cells)} ({' '.join(absent)})")
     if header != ["time", *columns]:
         raise MeasureError(f"{path} holds {' '.join(header[:8])}, not time and {' '.join(columns)}")
     rows = [line.split() for line in lines[1:] if line.strip()]
@@ -195,6 +202,8 @@ def read_wave(path, columns):
         data = np.array(rows, float).T
     except ValueError:
         raise MeasureError(f"{path} holds a value that is no number") from None
+    if not np.isfinite(data).all():
+        raise MeasureError(f"{path} holds a value that is not finite")
     return dict(zip(header, data))
 
 
