@@ -20,7 +20,7 @@ import numpy as np
 
 from . import activity
 from .char import measure, session
-from .char.__main__ import CharError, port_levels, read_config
+from .char.__main__ import CharError, corner_named, port_levels
 from .char.measure import MeasureError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -263,13 +263,9 @@ def spread(discharge, charge, cycles):
 
 def corner_of(name, config=CONFIG):
     try:
-        corners, bias, library_bias = read_config(config)
+        return corner_named(name, config)
     except CharError as error:
         raise StudyError(str(error)) from None
-    for corner in corners:
-        if corner.name == name:
-            return corner, library_bias
-    raise StudyError(f"{config} has no corner {name}")
 
 
 def study(run, plans=PLANS, netlists=NETLISTS, corner_name="tt", cycles=STUDY_CYCLES, seed=STUDY_SEED, loads=STUDY_LOADS,

@@ -701,16 +701,12 @@ def node_check(cell, net, corner, netlist_path, folder, kit=KIT):
 # API and command line
 
 def find_corner(name, config=CONFIG):
-    from .char.__main__ import CharError, read_config
+    from .char.__main__ import CharError, corner_named
 
     try:
-        corners, _, _ = read_config(config)
+        return corner_named(name, config)[0]
     except CharError as error:
         raise ElmoreError(str(error)) from None
-    for corner in corners:
-        if corner.name == name:
-            return corner
-    raise ElmoreError(f"{config} has no corner {name}; it has {', '.join(corner.name for corner in corners)}")
 
 
 def estimates(cell, corner_name, cload_farad, plan_path, netlist_path, kit=KIT, config=CONFIG, run=RUN, units=None):

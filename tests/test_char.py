@@ -468,3 +468,15 @@ def test_command_names_the_corner_without_temp(tmp_path):
     assert run.returncode == 1
     assert run.stderr.strip() == f"char: corner ss has no temp in {config} or its includes"
     assert not (tmp_path / "lib").exists() and not (tmp_path / "run").exists()
+
+
+def test_corner_by_name(tmp_path):
+    from laneslice.char.__main__ import CharError, corner_named
+
+    path = corner_config(tmp_path, SS, SS)
+    assert corner_named("ss", path) == (session.Corner("ss", "ss", 1.08, 125.0), {"VNW": "vdd", "VSUB": "0"})
+    assert corner_named("tt", path)[0] == session.Corner("tt", "tt", 1.2, 25.0)
+    with pytest.raises(CharError, match="has no corner ff; it has tt, ss"):
+        corner_named("ff", path)
+    with pytest.raises(CharError, match="cannot be read"):
+        corner_named("tt", tmp_path / "absent.toml")

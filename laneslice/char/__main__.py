@@ -99,6 +99,15 @@ def read_config(path):
     return corners, bias, config.get("library", {}).get("bias", {})
 
 
+def corner_named(name, path):
+    """(corner, the library's bias) of the corner called name in the sign-off configuration."""
+    corners, _, library_bias = read_config(path)
+    for corner in corners:
+        if corner.name == name:
+            return corner, library_bias
+    raise CharError(f"{path} has no corner {name}; it has {', '.join(corner.name for corner in corners)}")
+
+
 def port_levels(ports, pins, bias, vdd):
     fixed = {}
     for port in ports:
