@@ -185,8 +185,23 @@ def test_strip_past_the_channel_place_or_garbled_placement_fails():
 
 def test_plan_that_does_not_fit():
     plan, _ = drawn("NAND4")
-    with pytest.raises(LayoutError, match="do not fit in 3 sites"):
-        gate.layout_cell(plan, 3)
+    least = gate.least_sites(plan)
+    with pytest.raises(LayoutError, match=f"do not fit in {least - 1} sites; {least} sites is the least that holds them"):
+        gate.layout_cell(plan, least - 1)
+    try:
+        gate.layout_cell(plan, least)
+    except LayoutError as error:
+        assert "do not fit" not in str(error)
+
+
+def test_narrowest_cell_and_its_bounds():
+    plan, _ = drawn("INV_X1")
+    least = gate.least_sites(plan)
+    sites, (width, _, _) = gate.narrowest(plan, least + 2)
+    assert least <= sites <= planner.read_table()["INV_X1"]["sites"]
+    assert width == pytest.approx(sites * geometry.tech()[1]["cell.site_width"])
+    with pytest.raises(LayoutError, match=f"need {least} sites, more than the {least - 1} that are searched"):
+        gate.narrowest(plan, least - 1)
 
 
 def test_fixed_or_garbled_plan_fails():

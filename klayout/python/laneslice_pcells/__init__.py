@@ -11,7 +11,7 @@ import pya
 
 from .geometry import (LayoutError, boxes_to_cell, build_folder, finger_width, label, length, names, rail_pins, strip_plan,
                        strip_shapes, tap_shapes, tech, unfold)
-from .gate import layout_cell
+from .gate import layout_cell, narrowest
 
 LIBRARY = "laneslice"
 MOST_FINGERS = 64
@@ -140,14 +140,6 @@ def _planner():
     return networks, plan, table
 
 
-def _least_sites(found, rules, template):
-    """A lower bound on the width in sites of a plan: its strips with the least gate gaps, side margins included."""
-    end = rules["Cnt.c"] + rules["Cnt.a"] + rules["Cnt.f"]
-    runs = [len(run["gates"]) for stage in found["stages"] for run in stage["nmos"]["runs"]]
-    total = sum(2 * end + count * rules["Gat.a"] + (count - 1) * rules["Gat.b"] for count in runs) + rules["Act.b"] * (len(runs) - 1)
-    return max(1, math.ceil((total + 2 * template["activ.side_margin"]) / template["cell.site_width"] - 1e-9))
-
-
 def gate_parameters(values):
     """(plan, sites, (width, shapes, labels)) of a gate from its string parameters."""
     unknown = sorted(set(values) - set(GATE_DEFAULTS))
@@ -176,7 +168,7 @@ def gate_parameters(values):
     elif cell_table.fixed(table[cell]):
         raise LayoutError(f"parameter cell = {cell!r} has a fixed netlist and no gate plan; place its own PCell")
     else:
-        name, entry, sites = cell, dict(table[cell]), table[cell]["sites"]
+        name, entry, sites = cell, dict(table[cell]), table[cell].get("sites")
     for key in ("wn_ref", "wp_ref"):
         if str(values[key]).strip():
             entry[key] = length(values[key], key)
@@ -189,15 +181,12 @@ def gate_parameters(values):
         return found, sites, layout_cell(found, sites)
 
     # the narrowest cell that the gate assembly can draw
-    rules, template = tech()
-    least = _least_sites(found, rules, template)
-    failure = f"its strips alone need {least} sites"
-    for sites in range(least, MOST_SITES + 1):
-        try:
-            return found, sites, layout_cell(found, sites)
-        except LayoutError as error:
-            failure = error
-    raise LayoutError(f"parameter function = {function!r} gives no cell of up to {MOST_SITES} sites ({failure})")
+    try:
+        sites, drawn = narrowest(found, MOST_SITES)
+    except LayoutError as error:
+        given = f"parameter function = {function!r}" if function else f"parameter cell = {cell!r}"
+        raise LayoutError(f"{given} gives no cell: {error}") from None
+    return found, sites, drawn
 
 
 class MosStrip(pya.PCellDeclarationHelper):

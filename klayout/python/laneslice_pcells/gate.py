@@ -8,6 +8,7 @@ GatPoly and Metal1 only.
 """
 
 import itertools
+import math
 from collections import defaultdict
 
 from .geometry import LayoutError, contacts_along, frame_shapes, least_gaps, snap, strip_plan, strip_shapes, tech
@@ -64,6 +65,44 @@ def _reach(boxes, x1, x2, pick):
     return pick(values) if values else None
 
 
+def _toward(plan):
+    toward = plan.get("strips", "rails")
+    if toward not in ("rails", "channel"):
+        raise LayoutError(f"{plan['cell']}: the plan places its strips toward {toward!r}, neither the rails nor the channel")
+    return toward
+
+
+def _length(strips, rules):
+    return sum(nmos["length"] for nmos, _, _ in strips) + rules["Act.b"] * (len(strips) - 1)
+
+
+def _holding(total, t):
+    return max(1, math.ceil((total + 2 * t["activ.side_margin"]) / t["cell.site_width"] - 1e-9))
+
+
+def least_sites(plan):
+    """The fewest sites that hold the plan's strips side by side, which is where a search for a width starts."""
+    rules, t = tech()
+    return _holding(_length(_strips(plan, rules, t["gate.length"], _toward(plan)), rules), t)
+
+
+def narrowest(plan, most):
+    """(sites, drawn cell) of the narrowest cell of at most `most` sites that the gate assembly can draw.
+
+    The router may find no wiring at the least width that holds the strips, so wider cells are tried in turn.
+    """
+    least = least_sites(plan)
+    if least > most:
+        raise LayoutError(f"{plan['cell']}: its strips alone need {least} sites, more than the {most} that are searched")
+    failure = None
+    for sites in range(least, most + 1):
+        try:
+            return sites, layout_cell(plan, sites)
+        except LayoutError as error:
+            failure = error
+    raise LayoutError(f"{plan['cell']}: the gate assembly draws no cell of {least} to {most} sites ({failure})")
+
+
 def layout_cell(plan, sites):
     """(width, {layer: boxes}, [(layer, text, x, y)]) of a logic cell drawn from its plan."""
     rules, t = tech()
@@ -75,17 +114,16 @@ def layout_cell(plan, sites):
     labels = []
     height, l = t["cell.height"], t["gate.length"]
     half_wire = t["wire.width"] / 2
-    toward = plan.get("strips", "rails")
-    if toward not in ("rails", "channel"):
-        raise LayoutError(f"{name}: the plan places its strips toward {toward!r}, neither the rails nor the channel")
+    toward = _toward(plan)
     strips = _strips(plan, rules, l, toward)
 
     # strips side by side, one diffusion break (Act.b) apart, centred in the cell
-    total = sum(nmos["length"] for nmos, _, _ in strips) + rules["Act.b"] * (len(strips) - 1)
+    total = _length(strips, rules)
     margin = t["activ.side_margin"]
     x = snap(max(margin, (width - total) / 2))
     if x + total > width - margin + 1e-9:
-        raise LayoutError(f"{name}: its strips take {total:.3f} um and do not fit in {sites} sites")
+        raise LayoutError(f"{name}: its strips take {total:.3f} um and do not fit in {sites} sites; "
+                          f"{_holding(total, t)} sites is the least that holds them")
     # Strips stand on the template's outer edges (nmos.activ_bottom, pmos.activ_top), or against the channel
     # tracks where the plan asks for it, which shortens the wires between the strips.
     if toward == "rails":
