@@ -21,7 +21,7 @@ CORNERS := tt ss
 LIB := $(CORNERS:%=build/views/lib/laneslice_%.lib)
 VERILOG := $(CELLS:%=build/views/verilog/%.v)
 
-.PHONY: all setup rules template plan cdl gds lef extract char verilog library views cases activity platform block block-gds picture proof datasheets test signoff check clean
+.PHONY: all setup rules template plan config cdl gds lef extract char verilog library views cases activity platform block block-gds picture proof datasheets test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -69,16 +69,29 @@ build/views/lef/%.lef: build/gds/%.gds magic/lef.tcl laneslice/lefbody.py lanesl
 build/views/lef/laneslice_site.lef: laneslice/site.py build/template.json
 	$(PYTHON) -m laneslice.site build/template.json $@
 
+# signoff's configuration as the cell table now stands, which extraction and characterisation read. make views
+# writes it to the committed signoff/laneslice.toml, and a test compares the two. The generator leaves an
+# unchanged file untouched, so a planner edit alone extracts nothing again.
+CONFIG := build/config/laneslice.toml
+config: $(CONFIG)
+$(CONFIG): signoff/laneslice.in.toml laneslice/signoff_config.py laneslice/plan.py laneslice/table.py laneslice/cells.toml .venv/done
+	$(PYTHON) -m laneslice.signoff_config signoff/laneslice.in.toml $@
+
+# A cell new to the table has no committed CDL, which signoff extract matches the layout against, so its built CDL
+# is copied in once. A committed CDL is never rewritten here; make views refreshes it.
+cells/%.cdl: | build/views/cells/%.cdl
+	cp $| $@
+
 # the netlist that the characteriser and signoff both simulate
 extract: $(EXTRACTED)
-build/extracted/%.spice: build/gds/%.gds signoff/laneslice.toml
-	signoff extract signoff/laneslice.toml $*
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl $(CONFIG)
+	signoff extract $(CONFIG) $*
 
 # Liberty at every corner, one ngspice session each, side by side
 char: $(LIB)
-$(LIB) &: .venv/done $(EXTRACTED) laneslice/char/*.py laneslice/table.py laneslice/cells.toml signoff/laneslice.toml signoff/laneslice.limits.toml build/template.json
+$(LIB) &: .venv/done $(EXTRACTED) $(GDS) laneslice/char/*.py laneslice/table.py laneslice/cells.toml $(CONFIG) signoff/laneslice.limits.toml build/template.json
 	rm -f $(LIB)
-	$(PYTHON) -m laneslice.char --run build/char --out build/views/lib $(CELLS)
+	$(PYTHON) -m laneslice.char --config $(CONFIG) --gds build/gds --run build/char --out build/views/lib $(CELLS)
 	@for lib in $(LIB); do test -s $$lib || { echo "char: the characteriser wrote no $$lib"; exit 1; }; done
 
 verilog: $(VERILOG)
@@ -87,10 +100,13 @@ $(VERILOG) &: build/views/lib/laneslice_tt.lib laneslice/char/verilog.py lanesli
 
 library: cdl gds lef char verilog
 
-# committed copies of the built views, which signoff's rebuilt check compares with build/views. The CDL goes
-# first, because signoff extract matches the layout against the committed schematic.
-views: cdl
+# committed copies of the built views, which signoff's rebuilt check compares with build/views, signoff's
+# configuration and the kit comparison bench, which follow the table. The CDL goes first, because signoff extract
+# matches the layout against the committed schematic.
+views: cdl $(CONFIG)
 	cp build/views/cells/*.cdl cells/
+	cp $(CONFIG) signoff/laneslice.toml
+	$(PYTHON) -m laneslice.kitbench benches/kit_compare.sp
 	$(MAKE) library
 	mkdir -p lib verilog
 	cp build/views/lef/*.lef lef/

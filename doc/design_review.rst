@@ -3,8 +3,8 @@ Review findings
 
 The design review of the plan found ten faults (R1 to R10). A second review added the case of the body supply
 order (B1), and a review of the gate and block work added R11 to R16. A third review, of what had landed up to the
-block, found R17 and R22 to R36. R18 to R20 of the plan's review came with the kit comparison, and R21 with the
-activity study. Each row gives the failing case in short, the fix that the project carries, and
+block, found R17 and fifteen faults of the project's own (T1 to T15). R18 to R20 of the plan's review came with the
+kit comparison, R21 with the activity study, and R22 to R26 with the review of the second wave. Each row gives the failing case in short, the fix that the project carries, and
 the test or run that covers it. Where the part is not built yet, the row names the part that will carry the test,
 and the part is listed in ``signoff/pending``.
 
@@ -228,6 +228,48 @@ and the part is listed in ``signoff/pending``.
        and ``test_ngspice_rises_match_the_replay_and_the_model`` (ngspice against the model on the test cell
        ACT_NAND2), and ``make activity`` for the note "Activity and input order".
    * - R22
+     - high
+     - TIE has no way through the build: ``klayout/assemble.py`` draws only the tap and fill classes, the CDL writer
+       takes devices from plan stages only, and the Liberty writer makes a fixed cell a physical cell.
+     - A third kind of table entry, a fixed netlist with constant outputs, with its own CDL, drawing, Liberty pins,
+       Verilog and datasheet.
+     - Not built yet. TIE through every check of ``signoff run`` will carry it (``plan:cell:TIE`` in
+       ``signoff/pending``).
+   * - R23
+     - high
+     - ``kit_compare.wins`` sums over every logic cell with a kit cell, so once NAND3 and NOR3 are benched a
+       central cell could lose while ``wins`` stays at 3.
+     - The table marks the central cells, and ``wins`` counts only those.
+     - Not built yet. The kit comparison's tests will carry it once NAND3 and NOR3 are benched
+       (``plan:cell:NAND3`` and ``plan:cell:NOR3`` in ``signoff/pending``).
+   * - R24
+     - high
+     - The AOI21 pin-swap fault cannot be built as the fault table said, since signoff reads the committed CDL,
+       which only ``make views`` writes.
+     - The fault's build makes the GDS and the CDL and puts the copy's CDL in place of the committed one.
+     - Not built yet. ``faults`` in ``signoff run`` will carry it (``plan:fault:aoi21_pins_swapped``).
+   * - R25
+     - medium
+     - BUF_X2 runs into code built for one stage (one set of reference widths for every stage, stages in separate
+       strips, and an Elmore estimate of one stage only).
+     - Per-stage reference widths, stages that meet at a rail sharing one strip in each network, and the Elmore
+       estimate per stage or a datasheet that says it covers one-stage cells.
+     - Not built yet. BUF_X2 through every check will carry it (``plan:cell:BUF_X2``).
+   * - R26
+     - medium
+     - Making the build add a cell in one place by a rule that copies the CDL into ``cells/`` or writes
+       ``signoff/laneslice.toml`` would let CI compare a committed file with itself, so a stale view or
+       configuration would pass.
+     - Make never rewrites a committed file. The build's configuration is written from the cell table into
+       ``build/config/``, a committed CDL is copied in only when absent, and ``make views`` alone refreshes the
+       committed views, ``signoff/laneslice.toml`` and the kit comparison bench. ``.ci/run`` fails when
+       ``git status --porcelain`` is not empty after ``make check``.
+     - ``tests/test_ci.py`` (a changed file, an added file, two files, and a tree that git cannot read),
+       ``tests/test_make.py`` (a committed CDL left alone when the built one is newer, a missing one copied in),
+       ``tests/test_signoff_config.py`` and ``tests/test_kit_compare.py`` (the committed configuration and bench
+       against their generators), and one run of ``.ci/run`` on a copy whose ``make check`` changed a committed
+       file, which failed.
+   * - T1
      - medium
      - Layout numbers were typed again outside the template: the track pitches and offsets in ``make_tracks.tcl``,
        the rail width in ``pdn.tcl``, Metal1's half width in the router and the gate length in the gate assembly.
@@ -239,21 +281,21 @@ and the part is listed in ``signoff/pending``.
        the flow), ``tests/test_gate.py`` (gate length and wire width from the template) and
        ``tests/test_template.py`` (each new entry at its limit and one step past, the Tcl include on missing, garbled
        and non-numeric entries).
-   * - R23
+   * - T2
      - low
      - ``tapcell.tcl`` on a row narrower than TAP stopped with a Tcl error, and ``body_stripes.tcl`` found taps by
        instance name, so a TAP of another name got no body stripe and an instance named ``TAP_*`` was taken for one.
      - A row narrower than TAP stops the flow with FLW-0904, and taps are found by master.
      - ``tests/test_flow_scripts.py``: rows of 1 and 2 sites, a TAP named WELLTIE, and an inverter named
        ``TAP_decoy``.
-   * - R24
+   * - T3
      - low
      - Two tests of the routed block repeated signoff's ``routed`` check (the bodies of every logic instance, and the
        masters used).
      - Both are gone. The block tests keep what our own flow promises: the instances equal the structural netlist
        plus TAP and FILL, and TAP columns stand LOCKED at the same x in every row.
      - ``routed`` in every ``signoff run``, and ``tests/test_block.py``.
-   * - R25
+   * - T4
      - high
      - The characteriser skipped a ``[[corner]]`` that lacked name, process, vdd or temp, so a corner could vanish
        with exit 0 (without ``temp`` on ss only the tt Liberty was written).
@@ -263,7 +305,7 @@ and the part is listed in ``signoff/pending``.
      - ``tests/test_char.py`` (each missing key, a corner without a name, a non-numeric value, a key given twice with
        two values) and ``tests/test_make.py`` (``make char`` with a stand-in characteriser that writes one corner
        only).
-   * - R26
+   * - T5
      - high
      - ``magic/lef.tcl`` exited 0 after its own refusals ("has no label for its pin B"), and the test cells' LEF rule
        did not remove the old file, so a stale LEF could pass.
@@ -271,20 +313,20 @@ and the part is listed in ``signoff/pending``.
        an unknown pin direction or use. Both LEF rules remove the target first.
      - ``tests/test_views.py`` (INV_X1's GDS with its label A removed, a garbled pin entry, no environment) and
        ``tests/test_make.py`` (a test cell's LEF with and without a pin label, the old LEF gone after a failed run).
-   * - R27
+   * - T6
      - medium
      - The comparator's proof limited Yosys by 60 seconds, a limit by time.
      - No time limit. The proof is a one-step ``sat`` on a combinational miter, which is complete, and a miter
        holding a flip-flop, latch or memory is refused with a reason. An undecided or failed proof still fails.
      - ``tests/test_proof.py``: a latching cell model, Yosys missing, a run without a result and an interrupted
        solver.
-   * - R28
+   * - T7
      - low
      - The gate PCell's no-venv test depended on whether the machine's system Python had networkx.
      - The case hides networkx and pyparsing itself (``sys.modules`` entries set to None) and imports the planner
        again.
      - ``tests/test_gate_pcell.py`` with the packages put on KLayout's path, where the old case placed the gate.
-   * - R29
+   * - T8
      - low
      - The README did not list every tool that ``make check`` calls, ``.ci/run`` did not look for them, and the
        README named a ``tests/fixtures/`` folder that does not exist.
@@ -292,21 +334,21 @@ and the part is listed in ``signoff/pending``.
        signoff, and ``.ci/run`` stops naming any that is missing. The layout table names only folders that exist.
      - ``tests/test_ci.py``: ``.ci/run`` on a path of stand-ins with each tool removed in turn, the README table
        against the script's list, and every path of the layout table.
-   * - R30
+   * - T9
      - low
      - Cells with a fixed netlist were listed twice (planner and assembly), and the cell table had three readers.
      - ``laneslice/table.py`` is the one reader; a cell has a fixed netlist when its function is empty and it has a
        LEF class, and the assembly draws fixed cells by class.
      - ``tests/test_table.py``, ``tests/test_planner.py`` and ``tests/test_pcells.py`` on a table of fixed cells of
        other names and sizes, a garbled one and a class the assembly cannot draw.
-   * - R31
+   * - T10
      - medium
      - FILL's LEF had no VNW and VSUB pins, while its CDL and the configuration list them.
      - Every body net that a cell's ``supplies`` leave out gets a LEF pin without geometry, so FILL has both, like
        the logic cells, and TAP keeps its Metal4 pins.
      - ``tests/test_views.py`` compares every cell's LEF pins with its CDL ports, committed and built; the block
        built with the new FILL LEF passes ``routed``.
-   * - R32
+   * - T11
      - medium
      - The search and table code picked limits and greatest values with no test at the edge, and three of them were
        wrong there: a walk counted only finished states, so NAND4 planned with ``MOST_STATES`` set one below its
@@ -321,7 +363,7 @@ and the part is listed in ``signoff/pending``.
        ``tests/test_char.py`` (the greatest capacitance in both orders, and four broken runs) and
        ``tests/test_router.py`` (clearance at M1.b and one grid step below, the notch fill at its threshold, the
        nearest terminal in both orders, ``MOST_ORDERS`` and ``MOST_NOTCHES`` at their limits and one past).
-   * - R33
+   * - T12
      - medium
      - The planner had no limit on its whole search: NAND6 at 2.96/4.48 um (12 fingers) ran past 120 s with no
        message, and AOI2222 at 4 fingers for 65 s.
@@ -329,7 +371,7 @@ and the part is listed in ``signoff/pending``.
        stops past it naming the cell and the limit. The largest plan of the tables, BREAK1, takes 1,160 states.
      - ``tests/test_planner.py``: NAND4 and a two-stage AND3 at their counts and one below, and every cell of both
        tables within the limits.
-   * - R34
+   * - T13
      - high
      - A name of more than one letter was read as one-letter inputs side by side: ``Y = !(En & B)`` gave a
        three-input NAND with pins E, n and B, and ``!(A&B)junk`` read as more inputs. A pin named like an inner net
@@ -341,7 +383,7 @@ and the part is listed in ``signoff/pending``.
      - ``tests/test_planner.py``: names read whole, side by side at a bracket or prime and elsewhere, and clashing
        pin names. Every function of the tables, the cases and the notes plans as before, apart from three test
        strings that relied on the old reading.
-   * - R35
+   * - T14
      - medium
      - ``Y = A | !A`` and ``Y = A & !A`` built a cell with a constant output and no warning, while ``1`` and ``0``
        were refused only as unreadable.
@@ -349,7 +391,7 @@ and the part is listed in ``signoff/pending``.
        as not supported. The check reads the whole truth table, so a function has at most 16 inputs
        (``MOST_INPUTS``).
      - ``tests/test_planner.py``: both constant forms, an unused input, ``0`` and ``1``, and 16 and 17 inputs.
-   * - R36
+   * - T15
      - high
      - The ``mos_strip`` PCell broke M1.d for fingers from 0.30 to 0.60 um and Gat.e at 0.30 um, drew nothing below
        0.30 um, drew no NWell around a PMOS strip, and did not say which total width it drew.

@@ -1,4 +1,5 @@
-# Draws each cell of the cell table from laneslice PCells and writes it flat to build/gds/CELL.gds.
+# Draws each cell of the cell table from laneslice PCells and writes it flat to build/gds/CELL.gds. A logic cell
+# without sites in the table is drawn as narrow as the gate assembly can wire it.
 # Run with klayout -zz -rd cells=INV_X1,TAP -rd out=build/gds -r klayout/assemble.py, with the kit's and this
 # repository's klayout folders on KLAYOUT_PATH. -rd table=FILE and -rd plans=FOLDER draw cells of another table.
 
@@ -10,7 +11,7 @@ import pya
 
 import laneslice_pcells
 from laneslice import table as cell_table
-from laneslice_pcells.gate import layout_cell
+from laneslice_pcells.gate import layout_cell, narrowest
 from laneslice_pcells.geometry import LayoutError, boxes_to_cell, build_folder, frame_shapes, label, rail_pins, snap, tech
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,16 +24,21 @@ def logic(layout, cell, name, entry):
         plan = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise LayoutError(f"{name}: no readable plan at {path} ({error}); run make plan first") from None
-    width, shapes, labels = layout_cell(plan, entry["sites"])
+    if "sites" in entry:
+        width, shapes, labels = layout_cell(plan, entry["sites"])
+    else:
+        _, (width, shapes, labels) = narrowest(plan, laneslice_pcells.MOST_SITES)
     boxes_to_cell(cell, layout, shapes)
     for layer, text, x, y in labels:
         label(cell, layout, layer, text, x, y)
     rail_pins(cell, layout, width)
+    return width
 
 
 def tap(layout, cell, name, entry):
     variant = laneslice_pcells.place(layout, "tap", {"width": str(entry["sites"])})
     cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans()))
+    return snap(entry["sites"] * tech()[1]["cell.site_width"])
 
 
 def fill(layout, cell, name, entry):
@@ -43,6 +49,7 @@ def fill(layout, cell, name, entry):
     _, template = tech()
     label(cell, layout, "NWell", "VNW", snap(width / 2), snap(template["nwell.bottom"] + 0.1))
     label(cell, layout, "Substrate.label", "VSUB", snap(width / 2), snap((template["nmos.activ_top"] + template["nwell.bottom"]) / 2))
+    return width
 
 
 # cells with a fixed netlist, drawn by their LEF class
@@ -65,7 +72,7 @@ def build(name, table, folder):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     cell = layout.create_cell(name)
-    drawing(name, table[name])(layout, cell, name, table[name])
+    width = drawing(name, table[name])(layout, cell, name, table[name])
 
     # flat, so that merging every cell into one layout can never join two sub-cells of the same name
     cell.flatten(-1, True)
@@ -76,7 +83,8 @@ def build(name, table, folder):
     options.format = "GDS2"
     options.write_context_info = False
     layout.write(str(folder / f"{name}.gds"), options)
-    print(f"layout: {name} {table[name]['sites'] * template['cell.site_width']:.2f} x {template['cell.height']:.3f} um -> {folder / (name + '.gds')}")
+    print(f"layout: {name} {width:.2f} x {template['cell.height']:.3f} um ({round(width / template['cell.site_width'])} sites) -> "
+          f"{folder / (name + '.gds')}")
 
 
 def main():

@@ -145,6 +145,9 @@ def plan_cell(name, entry, table, limits):
     if cell_table.fixed(entry):
         return base | {"fixed": True, "stages": []}
     reference = table.get(REFERENCE, {})
+    for key in ("wn_ref", "wp_ref"):
+        if key not in entry and key not in reference:
+            raise PlanError(f"cell {name} gives no {key}, and the table has no {REFERENCE} with one to take")
     wn = _width(entry if "wn_ref" in entry else reference, "wn_ref", name) * drive(name)
     wp = _width(entry if "wp_ref" in entry else reference, "wp_ref", name) * drive(name)
     try:

@@ -1,7 +1,9 @@
 """The cell table's reader, for the planner, the characteriser, klayout/assemble.py and the Makefile.
 
 It needs no package beyond Python's own, so the system Python that klayout -zz embeds can import it. A cell with
-an empty function and a LEF class has a fixed netlist (TAP, FILL); every other cell is planned from its function.
+an empty function and a LEF class has a fixed netlist (TAP, FILL) and is drawn `sites` wide; every other cell is
+planned from its function and drawn `sites` wide, or where the table gives no sites, as narrow as the gate assembly
+can draw it.
 
 python3 -m laneslice.table cells          the cells that make builds
 python3 -m laneslice.table class CELL     its LEF class
@@ -41,6 +43,11 @@ def read(path=CELLS):
             raise TableError(f"cell table {path}: cell {name} has class = {kind!r}, which is no LEF class")
         if not function.strip() and kind is None:
             raise TableError(f"cell table {path}: cell {name} has neither a function nor, for a fixed netlist, a class")
+        sites = entry.get("sites")
+        if sites is not None and (isinstance(sites, bool) or not isinstance(sites, int) or sites < 1):
+            raise TableError(f"cell table {path}: cell {name} has sites = {sites!r}, which is no whole number of sites")
+        if sites is None and not function.strip():
+            raise TableError(f"cell table {path}: cell {name} has a fixed netlist and no sites; give its width as sites = N")
     return table
 
 

@@ -480,3 +480,45 @@ def test_corner_by_name(tmp_path):
         corner_named("ff", path)
     with pytest.raises(CharError, match="cannot be read"):
         corner_named("tt", tmp_path / "absent.toml")
+
+
+# a cell's area in the Liberty
+
+TEMPLATE = {"cell.site_width": 0.48, "cell.height": 4.536}
+
+
+def boundary_layout(folder, name, width, layer=(189, 4)):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(*layer)).insert(db.DBox(0, 0, width, TEMPLATE["cell.height"]))
+    layout.write(str(folder / f"{name}.gds"))
+
+
+def test_area_from_the_table_or_the_drawn_boundary(tmp_path):
+    from laneslice.char.__main__ import cell_area
+
+    assert cell_area("X", {"sites": 3}, TEMPLATE, tmp_path) == pytest.approx(3 * 0.48 * 4.536)
+    boundary_layout(tmp_path, "X", 1.92)
+    assert cell_area("X", {}, TEMPLATE, tmp_path) == pytest.approx(1.92 * 4.536)
+    # the table's width wins over a layout of another width
+    assert cell_area("X", {"sites": 3}, TEMPLATE, tmp_path) == pytest.approx(1.44 * 4.536)
+
+
+def test_area_without_a_readable_boundary_fails(tmp_path):
+    from laneslice.char.__main__ import CharError, cell_area
+
+    with pytest.raises(CharError, match="no layout at"):
+        cell_area("X", {}, TEMPLATE, tmp_path)
+    boundary_layout(tmp_path, "X", 1.92, layer=(8, 0))
+    with pytest.raises(CharError, match="no cell X with a prBoundary"):
+        cell_area("X", {}, TEMPLATE, tmp_path)
+    boundary_layout(tmp_path, "Y", 1.92)
+    (tmp_path / "X.gds").write_bytes((tmp_path / "Y.gds").read_bytes())
+    with pytest.raises(CharError, match="no cell X with a prBoundary"):
+        cell_area("X", {}, TEMPLATE, tmp_path)
+    (tmp_path / "X.gds").write_text("no layout\n")
+    with pytest.raises(CharError, match="cannot be read"):
+        cell_area("X", {}, TEMPLATE, tmp_path)

@@ -19,6 +19,7 @@ def machine(tmp_path, missing=None):
     for name in ("bash", "dirname", "grep", "nproc"):
         (folder / name).symlink_to(shutil.which(name))
     (folder / "make").symlink_to(REPO / "tests" / "cases" / "ci_make.sh")
+    (folder / "git").symlink_to(REPO / "tests" / "cases" / "ci_git.sh")
     for name in ["dpkg", *TOOLS]:
         if name != missing:
             (folder / name).write_text("#!/bin/sh\nexit 0\n")
@@ -35,14 +36,29 @@ def machine(tmp_path, missing=None):
     return environment
 
 
-def ci(tmp_path, missing=None):
-    return subprocess.run([str(REPO / ".ci" / "run")], env=machine(tmp_path, missing), capture_output=True, text=True, timeout=60)
+def ci(tmp_path, missing=None, **extra):
+    return subprocess.run([str(REPO / ".ci" / "run")], env=machine(tmp_path, missing) | extra, capture_output=True, text=True, timeout=60)
 
 
 def test_every_tool_there(tmp_path):
     run = ci(tmp_path)
     assert run.returncode == 0, run.stdout + run.stderr
     assert (tmp_path / "make.log").read_text() == "setup\ncheck\n"
+
+
+@pytest.mark.parametrize("status", [" M cells/INV_X1.cdl", "?? cells/NAND2.cdl", " M signoff/laneslice.toml\n M lib/laneslice_tt.lib"])
+def test_tree_changed_by_make_check_fails(tmp_path, status):
+    run = ci(tmp_path, CI_GIT_STATUS=status)
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert "ci: make check changed or added files in the tree" in run.stderr
+    assert status.splitlines()[-1] in run.stderr
+    assert (tmp_path / "make.log").read_text() == "setup\ncheck\n"
+
+
+def test_tree_that_git_cannot_read_fails(tmp_path):
+    run = ci(tmp_path, CI_GIT_FAILS="1")
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert "ci: git status cannot read the tree" in run.stderr
 
 
 @pytest.mark.parametrize("missing, message", [(tool, f"ci: {tool} is not installed") for tool in TOOLS] + [

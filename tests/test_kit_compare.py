@@ -32,7 +32,8 @@ MIDDLE = START + RAMP / 2
 
 def test_committed_deck_is_the_generators():
     pairs = kitbench.pairs(cell_table.read(), kitbench.KIT_CDL, REPO / "cells")
-    assert (REPO / "benches" / "kit_compare.sp").read_text() == kitbench.deck(pairs)
+    assert (REPO / "benches" / "kit_compare.sp").read_text() == kitbench.deck(pairs), \
+        "benches/kit_compare.sp differs from what the cell table and the committed CDL give; run make views"
 
 
 def test_runs_of_every_arc_and_side_state():

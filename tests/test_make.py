@@ -27,11 +27,40 @@ def make(folder, *arguments, environment=None):
                           env=dict(os.environ, **(environment or {})))
 
 
+# a committed CDL
+
+def committed_cdl(tmp_path):
+    folder = scratch(tmp_path)
+    for path, text in (("build/views/cells/NEW.cdl", "new built\n"), ("build/views/cells/OLD.cdl", "old built again\n"),
+                       ("cells/OLD.cdl", "old committed\n")):
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        (folder / path).write_text(text)
+    os.utime(folder / "cells/OLD.cdl", (1_000_000, 1_000_000))
+    return folder
+
+
+def test_new_cell_gets_its_committed_cdl(tmp_path):
+    folder = committed_cdl(tmp_path)
+    run = make(folder, "cells/NEW.cdl", "-o", "build/views/cells/NEW.cdl")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert (folder / "cells/NEW.cdl").read_text() == "new built\n"
+
+
+def test_committed_cdl_is_never_rewritten(tmp_path):
+    folder = committed_cdl(tmp_path)
+    run = make(folder, "cells/OLD.cdl", "-o", "build/views/cells/OLD.cdl")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert (folder / "cells/OLD.cdl").read_text() == "old committed\n"
+    run = make(folder, "-n", "build/extracted/OLD.spice", "-o", "build/gds/OLD.gds", "-o", "build/config/laneslice.toml")
+    assert "signoff extract build/config/laneslice.toml OLD" in run.stdout and "cp " not in run.stdout
+
+
 # Liberty of every corner
 
 def liberty(tmp_path, written, stale=()):
     folder = scratch(tmp_path, "signoff")
-    made = [".venv/done", "build/template.json", *(f"build/extracted/{cell}.spice" for cell in CELLS)]
+    made = [".venv/done", "build/template.json", "build/config/laneslice.toml", *(f"build/extracted/{cell}.spice" for cell in CELLS),
+            *(f"build/gds/{cell}.gds" for cell in CELLS)]
     for name in made:
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         (folder / name).write_text("")

@@ -43,6 +43,34 @@ def test_signoff_names_the_cells_of_the_table():
     assert config["library"]["cells"] == table("cells").stdout.split()
 
 
+# widths in sites
+
+LOGIC = '[X]\nfunction = "Y = !A"\npins = { A = "input", Y = "output" }\n'
+FIXED_CELL = '[F]\nfunction = ""\nclass = "CORE SPACER"\n'
+
+
+@pytest.mark.parametrize("text, words", [
+    (LOGIC + "sites = 0\n", "sites = 0, which is no whole number"),
+    (LOGIC + 'sites = "3"\n', "sites = '3', which is no whole number"),
+    (LOGIC + "sites = 2.5\n", "sites = 2.5, which is no whole number"),
+    (LOGIC + "sites = true\n", "sites = True, which is no whole number"),
+    (FIXED_CELL, "cell F has a fixed netlist and no sites"),
+])
+def test_garbled_or_missing_sites_fail(tmp_path, text, words):
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    run = table("--table", path, "cells")
+    assert run.returncode == 1 and words in run.stderr, run.stderr
+
+
+def test_sites_may_be_left_to_the_gate_assembly(tmp_path):
+    path = tmp_path / "cells.toml"
+    path.write_text(LOGIC + FIXED_CELL + "sites = 1\n")
+    assert table("--table", path, "cells").stdout.split() == ["X", "F"]
+    path.write_text(LOGIC + "sites = 1\n")
+    assert table("--table", path, "cells").returncode == 0
+
+
 # cells with a fixed netlist
 
 FIXED_TABLE = REPO / "tests" / "cases" / "cells_fixed.toml"

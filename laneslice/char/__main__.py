@@ -197,6 +197,29 @@ def probes_along(results, arcs, slews, loads):
     return along
 
 
+def cell_area(name, entry, template, gds):
+    """um2 of a cell: its table width in sites, or where the table leaves the width to the gate assembly, the
+    prBoundary of its drawn layout."""
+    if "sites" in entry:
+        return entry["sites"] * template["cell.site_width"] * template["cell.height"]
+    import klayout.db as db
+
+    path = Path(gds) / f"{name}.gds"
+    if not path.is_file():
+        raise CharError(f"{name} has no sites in the cell table and no layout at {path} to take its area from")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CharError(f"the layout {path} cannot be read: {error}") from None
+    cell = layout.cell(name)
+    layer = layout.find_layer(189, 4)
+    if cell is None or layer is None or cell.bbox_per_layer(layer).empty():
+        raise CharError(f"the layout {path} holds no cell {name} with a prBoundary (189/4)")
+    box = cell.dbbox_per_layer(layer)
+    return round(box.width() * box.height(), 6)
+
+
 def in_parallel(corners, work):
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
         futures = {corner.name: pool.submit(work, corner) for corner in corners}
@@ -209,6 +232,7 @@ def main(argv=None):
     parser.add_argument("--table", default=str(cell_table.CELLS))
     parser.add_argument("--template", default="build/template.json")
     parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--run", default="build/char")
     parser.add_argument("--out", default="build/views/lib")
     parser.add_argument("--name", default="laneslice")
@@ -252,8 +276,8 @@ def main(argv=None):
             second = in_parallel(corners, lambda corner: run_round(corner, bent, added, Path(args.run) / corner.name / "bends", print, args.accuracy))
 
         # Liberty
-        physical = [(name, table[name]["sites"] * template["cell.site_width"] * template["cell.height"])
-                    for name in args.cells if cell_table.fixed(table[name])]
+        physical = [(name, cell_area(name, table[name], template, args.gds)) for name in args.cells if cell_table.fixed(table[name])]
+        areas = {cell.name: cell_area(cell.name, table[cell.name], template, args.gds) for cell, _, _ in cells}
         for corner in corners:
             models = []
             for cell, function, _ in cells:
@@ -261,7 +285,7 @@ def main(argv=None):
                 results |= second.get(corner.name, ({}, {}))[0].get(cell.name, {})
                 grid = grids[cell.name]
                 arcs = tables.build(function.arcs(), results, *grid)
-                area = table[cell.name]["sites"] * template["cell.site_width"] * template["cell.height"]
+                area = areas[cell.name]
                 leakage = [(when(tuple(state.items())), watts) for state, watts in first[corner.name][1][cell.name]]
                 models.append({"name": cell.name, "area": area, "function": function.text, "output": cell.output,
                                "inputs": tables.capacitance(function.arcs(), results, *grid, corner.vdd),

@@ -28,15 +28,41 @@ are the `area` of its typical Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`). Ever
 Liberty at tt and ss, and Verilog; the Liberty and Verilog of TAP and FILL hold no signal pin, and TAP's bench
 `tap_isolation` stands in for logic and arcs. The second wave of cells is listed in `signoff/pending` until it is built.
 
-A cell is added in one place, its entry in `laneslice/cells.toml` (function, pins, sites, reference widths, and
-for a cell with a fixed netlist its LEF class and supplies); `make` builds every cell of the table, with the LEF
-class and pins that the table gives. The supplies are the supply pins drawn on metal (VDD and VSS unless the entry
-says otherwise), and VNW or VSUB left out of them gets a LEF pin without geometry, so that the LEF of every cell
-has the ports of its CDL. A cell with an empty function and a LEF class has a fixed netlist, and
-`klayout/assemble.py` draws it by its class (`CORE WELLTAP` as the tap slice, `CORE SPACER` as a fill). Every
-reader of the table (the planner, the characteriser, `klayout/assemble.py` and the Makefile) goes through
-`laneslice/table.py`. `signoff/laneslice.toml` names the cells once more, and a test checks that
-it names the same ones.
+Every reader of the cell table `laneslice/cells.toml` (the planner, the characteriser, `klayout/assemble.py` and
+the Makefile) goes through `laneslice/table.py`. A cell with an empty function and a LEF class has a fixed
+netlist, and `klayout/assemble.py` draws it by its class (`CORE WELLTAP` as the tap slice, `CORE SPACER` as a
+fill). The supplies are the supply pins drawn on metal (VDD and VSS unless the entry says otherwise), and VNW or
+VSUB left out of them gets a LEF pin without geometry, so that the LEF of every cell has the ports of its CDL.
+
+### Adding a cell
+
+A cell is added in one place, its entry in the cell table. Take a two-input NAND as the example:
+
+    [NAND2]
+    function = "Y = !(A & B)"
+    kit_cell = "sg13g2_nand2_1"
+    pins = { A = "input", B = "input", Y = "output" }
+
+The entry needs a function and its pins. `wn_ref` and `wp_ref` (um) give the reference inverter, and are taken
+from INV_X1 where the entry leaves them out. `sites` is optional for a logic cell: without it the cell is drawn as
+narrow as the gate assembly can wire it, and with it a width too narrow for the strips stops `make gds` with the
+least width that holds them. A cell with a fixed netlist must give `sites`, and may add keys of its signoff
+`[[cell]]` entry in a `signoff` table (TAP names its bench there). The comment at the top of the table describes
+the keys that choose the gate order (`active`, `order`, `share_output`, `strips`).
+
+Then, in this order:
+
+1. `make` builds every view of NAND2 into `build/`: its plan, its CDL, its layout (the build prints the width in
+   sites that it chose), its LEF, its extracted netlist, the Liberty of every corner and its Verilog. signoff's
+   configuration for the build is written from the table into `build/config/laneslice.toml`, and since no CDL of
+   NAND2 is committed yet, the built one is copied to `cells/NAND2.cdl` for `signoff extract`. `make` never
+   rewrites a committed file.
+2. `make views` copies the built views into `cells/`, `lef/`, `lib/` and `verilog/`, and writes
+   `signoff/laneslice.toml` and the kit comparison bench `benches/kit_compare.sp` again, both generated from the
+   table. Commit them with the table.
+3. `make check` runs the tests, which compare `signoff/laneslice.toml` and the bench with their generators, and
+   `signoff run signoff/laneslice.toml` judges NAND2 with the other cells. `.ci/run` fails when `make check`
+   leaves the tree changed, so a view that was not refreshed and committed cannot pass CI.
 
 | port | where | meaning |
 |---|---|---|
@@ -78,8 +104,8 @@ On a fresh machine, two commands:
     make            # set up .venv from requirements.txt and build the library into build/
     make check      # the comparator block, pytest, then signoff run signoff/laneslice.toml
 
-`.ci/run` installs the Debian packages that the build uses, stops on a missing tool of the table above, and
-then runs `make check`.
+`.ci/run` installs the Debian packages that the build uses, stops on a missing tool of the table above, runs
+`make check`, and fails when `make check` has changed or added a file that git sees.
 
 | target | writes |
 |---|---|
@@ -87,11 +113,12 @@ then runs `make check`.
 | `make rules` | `build/rules.json` and `build/report/rules.txt`, naming the source of every rule |
 | `make template` | `build/template.json`, the slice template checked against the rules |
 | `make plan` | `build/plan/CELL.json`: stages, widths, fingers and the gate order of each cell |
+| `make config` | `build/config/laneslice.toml`, signoff's configuration written from the cell table (`laneslice/signoff_config.py`), which extraction and characterisation read |
 | `make cdl`, `make gds`, `make lef` | `build/views/cells/` (from the plans), `build/gds/`, `build/views/lef/` |
 | `make extract` | `build/extracted/CELL.spice` by `signoff extract`, the netlist that is characterised and signed off |
 | `make char` | `build/views/lib/laneslice_tt.lib` and `laneslice_ss.lib`, one ngspice session per corner |
 | `make verilog` | `build/views/verilog/CELL.v`, with path delays from the tt Liberty |
-| `make views` | copies the built views into `cells/`, `lef/`, `lib/` and `verilog/`, which signoff's rebuilt check compares |
+| `make views` | copies the built views into `cells/`, `lef/`, `lib/` and `verilog/`, which signoff's rebuilt check compares, and writes `signoff/laneslice.toml` and `benches/kit_compare.sp` from the table |
 | `make proof` | the Yosys proof that the comparator's structural netlist (`flow/comparator/comparator_cells.v`) equals its RTL (`rtl/comparator.v`) |
 | `make platform`, `make block` | the ORFS platform of our cells in `build/platform/laneslice`, and the comparator placed and routed in `build/block` (the design note "The comparator block" in `doc/`), which signoff's routed check judges |
 | `make block-gds` | the block's GDS streamed again from the routed database with the cells' GDS as now built, without routing again |
@@ -116,7 +143,7 @@ the build stops on a value that breaks one.
 | `rtl/`, `flow/comparator/`, `flow/platform/` | the comparator's RTL, its structural netlist and ORFS design, and the files of our ORFS platform |
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed views, refreshed by `make views` |
 | `benches/` | sign-off benches (body supply order, tap isolation, the kit comparison) and the unit resistance bench of the Elmore estimate |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configuration (`laneslice.toml`, written from the cell table and the fixed part `laneslice.in.toml`), the locked limits and the pending list |
 | `tests/` | pytest, with the inputs that the tests use in `cases/` |
 | `doc/` | design notes and the table of review findings |
 
