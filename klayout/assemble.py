@@ -83,7 +83,8 @@ def build(name, table, folder):
     options.format = "GDS2"
     options.write_context_info = False
     layout.write(str(folder / f"{name}.gds"), options)
-    print(f"layout: {name} {width:.2f} x {template['cell.height']:.3f} um ({round(width / template['cell.site_width'])} sites) -> "
+    sites = round(width / template["cell.site_width"])
+    print(f"layout: {name} {width:.2f} x {template['cell.height']:.3f} um ({sites} {'site' if sites == 1 else 'sites'}) -> "
           f"{folder / (name + '.gds')}")
 
 
