@@ -53,8 +53,7 @@ def ports(values, plan, bare):
 
 def netlist(name, values, plan, bare):
     """CDL of a case from its parameters: each finger a device between its gate's two nets."""
-    kind = values["type"].strip()
-    prefix, bulk, model = MODELS[kind]
+    prefix, bulk, model = MODELS[plan["kind"]]
     gates, nets = names(values["gates"], "gates"), names(values["nets"], "nets")
     widths = [length(word, "w") for word in values["w"].split(",")]
     widths = widths * len(gates) if len(widths) == 1 else widths

@@ -336,7 +336,8 @@ def best(tree, sizes, folds, output, rank, fixed=None, budget=None, share_output
     """
     budget = Budget() if budget is None else budget
     if (count := networks.arrangement_count(tree, fixed)) > MOST_ARRANGEMENTS:
-        raise SearchError(f"the function has {count} arrangements of its chains, more than the {MOST_ARRANGEMENTS} that are searched")
+        raise SearchError(f"the function has {count} arrangements of its chains, more than the {MOST_ARRANGEMENTS} that are searched, "
+                          f"because {networks.crowded(tree, MOST_ARRANGEMENTS, fixed)}")
     chosen, chosen_key = None, None
     for arrangement in networks.arrangements(tree, fixed):
         pdn = networks.network(tree, "pdn", arrangement, sizes, folds, output)

@@ -143,6 +143,36 @@ def arrangement_count(tree, fixed=None):
     return count
 
 
+def most_operands(most):
+    """The most operands of one chain whose orders stay within `most` arrangements."""
+    count = 1
+    while math.factorial(count + 1) <= most:
+        count += 1
+    return count
+
+
+def crowded(tree, most, fixed=None):
+    """Why the chains of the tree have more than `most` arrangements, as a clause, or None if they have no more.
+
+    A chain of n operands takes n! orders, one operand fewer where fixed stays first, and the orders of all chains
+    multiply, so either one chain is too long or the chains are too many together.
+    """
+    if arrangement_count(tree, fixed) <= most:
+        return None
+    places = chains(tree)
+    alone = {}
+    for path, (_, operands) in places.items():
+        held = fixed is not None and fixed in logic.literals(_at(tree, path))
+        if math.factorial(operands - held) > most:
+            alone[path] = (operands, most_operands(most) + held)
+    if alone:
+        path = max(alone, key=lambda at: alone[at][0])
+        operands, limit = alone[path]
+        return f"the chain {_at(tree, path)} has {operands} operands and one chain can have at most {limit}"
+    counts = sorted((operands for _, operands in places.values()), reverse=True)
+    return f"its chains of {', '.join(map(str, counts[:-1]))} and {counts[-1]} operands multiply"
+
+
 def _at(tree, path):
     for index in path:
         tree = tree.children[index]

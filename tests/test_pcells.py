@@ -1,3 +1,6 @@
+import contextlib
+import signal
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -94,3 +97,315 @@ def test_assemble_refuses_a_fixed_cell_without_class(tmp_path):
     assert run.returncode != 0, run.stdout + run.stderr
     assert "cell FILL_X2 has neither a function nor, for a fixed netlist, a class" in run.stderr
     assert not (tmp_path / "FILL_X2.gds").exists()
+
+
+# parameters at their limits, refused before anything is drawn or searched
+
+sys.path.insert(0, str(REPO / "klayout" / "python"))
+import laneslice_pcells  # noqa: E402
+import pya  # noqa: E402
+from laneslice import euler, networks, plan as planner  # noqa: E402
+from laneslice_pcells.geometry import LayoutError  # noqa: E402
+
+FUNCTION = "Y = !(A & B)"
+NAND12 = "Y = !(A & B & C & D & E & F & G & H & I & J & K & L)"
+STRIP = {"type": "nmos", "gates": "A", "nets": "VSS,Y", "w": "0.74u", "l": "0.13u"}
+STEPS = ("tap_shapes", "boxes_to_cell", "layout_cell", "narrowest")
+
+
+class Planned(Exception):
+    """Raised in place of the planner, to show that a gate's parameters got past every check."""
+
+
+@contextlib.contextmanager
+def within(seconds):
+    """Stops the block with TimeoutError after seconds, so that a check that comes too late cannot run long."""
+    def expire(*_):
+        raise TimeoutError(f"no answer within {seconds} s")
+
+    previous = signal.signal(signal.SIGALRM, expire)
+    signal.setitimer(signal.ITIMER_REAL, seconds)
+    try:
+        yield
+    finally:
+        signal.setitimer(signal.ITIMER_REAL, 0)
+        signal.signal(signal.SIGALRM, previous)
+
+
+@pytest.fixture(scope="module")
+def library():
+    return laneslice_pcells.register()
+
+
+@pytest.fixture
+def steps(monkeypatch):
+    """Names of the drawing and search steps that ran, in order."""
+    ran = []
+
+    def watch(module, name):
+        real = getattr(module, name)
+
+        def call(*arguments, **options):
+            ran.append(name)
+            return real(*arguments, **options)
+
+        monkeypatch.setattr(module, name, call)
+
+    for name in STEPS:
+        watch(laneslice_pcells, name)
+    watch(planner, "plan_cell")
+    watch(euler, "best")
+    return ran
+
+
+@pytest.fixture
+def unplanned(monkeypatch):
+    def stop(name, *_):
+        raise Planned(f"cell {name} reached the planner")
+
+    monkeypatch.setattr(planner, "plan_cell", stop)
+
+
+def fresh():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def shapes(layout, cell):
+    return sum(cell.shapes(index).size() for index in layout.layer_indexes())
+
+
+def refused(capfd, name, parameters):
+    """The message of place(), after create_cell has reported the same one and left its cell empty."""
+    with within(10):
+        with pytest.raises(LayoutError) as error:
+            laneslice_pcells.place(fresh(), name, parameters)
+    capfd.readouterr()
+    layout = fresh()
+    with within(10):
+        cell = layout.create_cell(name, laneslice_pcells.LIBRARY, parameters)
+    reported = capfd.readouterr().err
+    assert f"ERROR: LayoutError: {error.value} in PCellDeclaration.produce" in reported, reported
+    assert shapes(layout, cell) == 0
+    return str(error.value)
+
+
+def planned(capfd, parameters):
+    """Both ways of placing a gate reach the planner, which stands for every step after the checks."""
+    with within(10):
+        with pytest.raises(Planned):
+            laneslice_pcells.place(fresh(), "gate", parameters)
+    capfd.readouterr()
+    with within(10):
+        fresh().create_cell("gate", laneslice_pcells.LIBRARY, parameters)
+    reported = capfd.readouterr().err
+    assert "ERROR: Planned: cell GATE reached the planner" in reported, reported
+
+
+# tap width
+
+@pytest.mark.parametrize("width, words", [
+    ("73", ["parameter width = 73 sites", "above the 72 sites"]),
+    ("1000000", ["parameter width = 1000000 sites", "above the 72 sites"]),
+    ("1", ["parameter width = 1 sites", "below the tap's 2"]),
+    ("²", ["parameter width = '²' is no whole number of sites"]),
+])
+def test_tap_width_out_of_range(library, steps, capfd, width, words):
+    message = refused(capfd, "tap", {"width": width})
+    for word in words:
+        assert word in message
+    assert steps == []
+
+
+@pytest.mark.parametrize("width", ["72", "2"])
+def test_tap_width_in_range(library, capfd, width):
+    layout = fresh()
+    with within(10):
+        cells = [laneslice_pcells.place(layout, "tap", {"width": width}),
+                 layout.create_cell("tap", laneslice_pcells.LIBRARY, {"width": width})]
+    for cell in cells:
+        assert round(cell.dbbox_per_layer(layout.layer(189, 4)).width(), 3) == round(int(width) * 0.48, 3)
+    assert "ERROR" not in capfd.readouterr().err
+
+
+# reference widths
+
+@pytest.mark.parametrize("parameters, words", [
+    ({"function": "Y = !A", "wn_ref": "15.605u", "wp_ref": "19.2u"}, ["parameter wn_ref = 15.605 um is above 15.6 um", "10 fingers"]),
+    ({"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "19.205u"}, ["parameter wp_ref = 19.205 um is above 19.2 um", "10 fingers"]),
+    ({"function": FUNCTION, "wp_ref": "1e6"}, ["parameter wp_ref = 1e+06 um is above 19.2 um"]),
+    ({"function": FUNCTION, "wn_ref": "4u", "wp_ref": "4u"},
+     ["parameter wn_ref = 4 um folds the function", "12 fingers", "more than the 12 sites", "wn_ref can be at most 3.9 um"]),
+    ({"function": FUNCTION, "wn_ref": "3.905u", "wp_ref": "1u"}, ["parameter wn_ref = 3.905 um", "at most 3.9 um"]),
+    ({"function": FUNCTION, "wn_ref": "1u", "wp_ref": "9.605u"}, ["parameter wp_ref = 9.605 um", "at most 9.6 um"]),
+    ({"cell": "NAND4", "wn_ref": "0.395u"}, ["parameter wn_ref = 0.395 um folds cell NAND4", "6 sites of NAND4", "at most 0.39 um"]),
+])
+def test_reference_width_too_wide(library, steps, capfd, parameters, words):
+    message = refused(capfd, "gate", parameters)
+    for word in words:
+        assert word in message
+    assert steps == []
+
+
+@pytest.mark.parametrize("parameters", [
+    {"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "19.2u"},
+    {"function": FUNCTION, "wn_ref": "3.9u", "wp_ref": "1u"},
+    {"function": FUNCTION, "wn_ref": "1u", "wp_ref": "9.6u"},
+])
+def test_reference_width_at_its_limit(library, unplanned, capfd, parameters):
+    planned(capfd, parameters)
+
+
+def test_table_cell_at_its_width_limit(library, steps, capfd):
+    with within(120):
+        found, sites, _ = laneslice_pcells.gate_parameters({"cell": "NAND4", "wn_ref": "0.39u"})
+    assert sites == 6 and steps[:2] == ["plan_cell", "best"]
+
+
+def test_widest_inverter_is_drawn():
+    # 10 fingers on each strip fill the 12 sites of the widest gate
+    with within(120):
+        found, sites, (width, _, _) = laneslice_pcells.gate_parameters({"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "19.2u"})
+    assert sites == laneslice_pcells.MOST_SITES
+    assert [len(run["gates"]) for run in found["stages"][0]["nmos"]["runs"]] == [10]
+
+
+@pytest.mark.parametrize("parameters, words", [
+    ({"function": FUNCTION, "wn_ref": "0.005u"}, ["parameter wn_ref = 0.005 um is below Act.a (0.15 um)"]),
+    ({"function": FUNCTION, "wn_ref": "0.145u"}, ["parameter wn_ref = 0.145 um is below Act.a (0.15 um)"]),
+    ({"function": FUNCTION, "wp_ref": "0.145u"}, ["parameter wp_ref = 0.145 um is below Act.a (0.15 um)"]),
+    ({"function": "Y = !A", "wn_ref": "15.6u"},
+     ["parameter wn_ref = 15.6 um and wp_ref = 1.115 um (INV_X1's) fold gate A into 10 fingers", "pmos fingers 0.1115 um wide",
+      "raise wp_ref or lower wn_ref"]),
+    ({"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "1.495u"}, ["pmos fingers 0.1495 um wide, below Act.a (0.15 um)"]),
+])
+def test_reference_width_too_narrow(library, steps, capfd, parameters, words):
+    message = refused(capfd, "gate", parameters)
+    for word in words:
+        assert word in message
+    assert "parameter w " not in message
+    assert steps == []
+
+
+@pytest.mark.parametrize("parameters", [
+    {"function": FUNCTION, "wn_ref": "0.15u"},
+    {"function": FUNCTION, "wp_ref": "0.15u"},
+    {"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "1.5u"},
+])
+def test_reference_width_at_its_lower_limit(library, unplanned, capfd, parameters):
+    planned(capfd, parameters)
+
+
+# functions
+
+@pytest.mark.parametrize("function, words", [
+    (NAND12, ["479001600 orders", "more than the 720 that are searched", "has 12 operands and one chain can have at most 6"]),
+    ("Y = !(A & B & C & D & E & F & G)", ["5040 orders", "(A & B & C & D & E & F & G) has 7 operands", "at most 6"]),
+    ("Y = !((A | B | C | D | E | F) & G)", ["1440 orders", "its chains of 6 and 2 operands multiply"]),
+    ("Y = !((A | B | C | D | E) & F & G & H)", ["2880 orders", "its chains of 5 and 4 operands multiply"]),
+    ("Y = !(A' & B' & C' & D' & E)", ["has 9 gates in its strips", "at least 16 sites at one finger each", "the 12 sites"]),
+])
+def test_function_past_the_search(library, steps, capfd, function, words):
+    message = refused(capfd, "gate", {"function": function, "wn_ref": "0.15u", "wp_ref": "0.3u"})
+    assert message.startswith(f"parameter function = {function!r}")
+    for word in words:
+        assert word in message
+    assert steps == []
+
+
+@pytest.mark.parametrize("function", [
+    "Y = !(A & B & C & D & E & F)",
+    "Y = !((A | B | C | D | E) & F & G)",
+    "Y = !(A' & B' & C' & D)",
+])
+def test_function_within_the_search(library, unplanned, capfd, function):
+    planned(capfd, {"function": function, "wn_ref": "0.15u", "wp_ref": "0.3u"})
+
+
+def test_planner_names_the_long_chain():
+    pins = {name: "input" for name in "ABCDEFG"} | {"Y": "output"}
+    entry = {"function": "Y = !(A & B & C & D & E & F & G)", "wn_ref": 0.15, "wp_ref": 0.3, "pins": pins}
+    limits = planner.limits_of(REPO / "build" / "template.json")
+    with pytest.raises(planner.PlanError, match=r"cell NAND7: the function has 5040 arrangements of its chains, more than the 720 "
+                                                r"that are searched, because the chain \(A & B & C & D & E & F & G\) has 7 operands "
+                                                r"and one chain can have at most 6$"):
+        planner.plan_cell("NAND7", entry, {}, limits)
+
+
+@pytest.mark.parametrize("function, reason", [
+    ("Y = !(A & B & C & D & E & F & G)", None),
+    ("Y = !(A & B & C & D & E & F & G & H)", "the chain (A & B & C & D & E & F & G & H) has 8 operands and one chain can have at most 7"),
+])
+def test_input_kept_first_leaves_a_chain_one_operand_more(function, reason):
+    (stage,) = networks.stages(function)[2]
+    assert networks.crowded(stage.tree, euler.MOST_ARRANGEMENTS, "A") == reason
+
+
+# strip devices
+
+@pytest.mark.parametrize("kit, ours", [("sg13_lv_nmos", "nmos"), ("sg13_lv_pmos", "pmos")])
+def test_strip_takes_the_kit_device_names(library, capfd, kit, ours):
+    drawn = {}
+    for kind in (kit, ours):
+        layout = fresh()
+        cells = [laneslice_pcells.place(layout, "mos_strip", STRIP | {"type": kind}),
+                 layout.create_cell("mos_strip", laneslice_pcells.LIBRARY, STRIP | {"type": kind, "w": "0.8u"})]
+        drawn[kind] = [sorted(f"{layout.get_info(index)} {shape}" for index in layout.layer_indexes() for shape in cell.shapes(index).each())
+                       for cell in cells]
+    assert "ERROR" not in capfd.readouterr().err
+    assert drawn[kit] == drawn[ours] and all(drawn[kit])
+
+
+@pytest.mark.parametrize("kind", ["sg13_hv_nmos", "nfet", "NMOS"])
+def test_strip_refuses_other_devices(library, steps, capfd, kind):
+    message = refused(capfd, "mos_strip", STRIP | {"type": kind})
+    assert message == f"parameter type = {kind!r} is none of nmos, sg13_lv_nmos, pmos, sg13_lv_pmos"
+    assert steps == []
+
+
+# units
+
+LENGTHS = {"mos_strip": ["w", "l", "cont_low", "cont_high", "poly_low", "poly_high"], "gate": ["wn_ref", "wp_ref"]}
+
+
+@pytest.mark.parametrize("name", LENGTHS)
+def test_length_descriptions_give_the_unit(library, name):
+    declaration = library.layout().pcell_declaration(name)
+    descriptions = {each.name: each.description for each in declaration.get_parameters()}
+    for parameter in LENGTHS[name]:
+        assert " in um" in descriptions[parameter], descriptions[parameter]
+
+
+@pytest.mark.parametrize("name, parameters, words", [
+    ("mos_strip", STRIP | {"w": "0.7x"}, ["parameter w = '0.7x' is no length in um"]),
+    ("mos_strip", STRIP | {"w": "-0.74u"}, ["parameter w = '-0.74u' is no positive length in um"]),
+    ("mos_strip", STRIP | {"w": "0.145u"}, ["parameter w = 0.145 um is below Act.a (0.15 um)"]),
+    ("mos_strip", STRIP | {"l": "0.125u"}, ["parameter l = 0.125 um is below Gat.a (0.13 um)"]),
+    ("mos_strip", STRIP | {"cont_low": "0.065u"}, ["parameter cont_low = 0.065 um is below Cnt.c (0.07 um)"]),
+    ("mos_strip", STRIP | {"cont_high": "0.065u"}, ["parameter cont_high = 0.065 um is below Cnt.c (0.07 um)"]),
+    ("mos_strip", STRIP | {"poly_low": "0.175u"}, ["parameter poly_low = 0.175 um is below Gat.c (0.18 um)"]),
+    ("mos_strip", STRIP | {"poly_high": "0.175u"}, ["parameter poly_high = 0.175 um is below Gat.c (0.18 um)"]),
+    ("mos_strip", STRIP | {"w": "1.565u"}, ["1.565 um finger", "nmos.finger_max (1.56 um)"]),
+    ("mos_strip", STRIP | {"w": "0.7412u"}, ["0.005 um grid"]),
+    ("gate", {"function": FUNCTION, "wn_ref": "wide"}, ["parameter wn_ref = 'wide' is no length in um"]),
+    ("gate", {"function": FUNCTION, "wp_ref": "0"}, ["parameter wp_ref = '0' is no positive length in um"]),
+])
+def test_length_errors_give_the_unit(library, steps, capfd, name, parameters, words):
+    message = refused(capfd, name, parameters)
+    for word in words:
+        assert word in message
+    assert steps == []
+
+
+@pytest.mark.parametrize("name, parameters", [
+    ("mos_strip", STRIP | {"w": "0.15u", "l": "0.13u", "cont_low": "0.07u", "cont_high": "0.07u"}),
+    ("mos_strip", STRIP | {"poly_low": "0.18u", "poly_high": "0.18u"}),
+    ("mos_strip", STRIP | {"w": "1.56u"}),
+])
+def test_lengths_at_their_limits(library, capfd, name, parameters):
+    layout = fresh()
+    cells = [laneslice_pcells.place(layout, name, parameters), layout.create_cell(name, laneslice_pcells.LIBRARY, parameters)]
+    assert all(shapes(layout, cell) > 0 for cell in cells)
+    assert "ERROR" not in capfd.readouterr().err

@@ -6,15 +6,19 @@ places cells through it stops on a garbled parameter.
 """
 
 import math
+import re
 
 import pya
 
 from .geometry import (LayoutError, boxes_to_cell, build_folder, finger_width, label, length, names, rail_pins, strip_plan,
                        strip_shapes, tap_shapes, tech, unfold)
-from .gate import layout_cell, narrowest
+from .gate import layout_cell, most_fingers, narrowest, sites_for
 
 LIBRARY = "laneslice"
 MOST_FINGERS = 64
+# a slice as wide as the pitch of the block's TAP columns (tap.column_sites) would leave no room for logic between them
+MOST_TAP_SITES = 72
+KINDS = {"nmos": "nmos", "sg13_lv_nmos": "nmos", "pmos": "pmos", "sg13_lv_pmos": "pmos"}
 
 
 def _flag(text, name):
@@ -28,14 +32,15 @@ STRIP_DEFAULTS = {"type": "nmos", "gates": "A", "nets": "VSS,Y", "w": "0.74u", "
                   "cont_low": "", "cont_high": "", "poly_low": "", "poly_high": "", "implant": "yes", "well": "yes",
                   "align": "bottom"}
 STRIP_PARAMETERS = {
-    "type": "Device type (nmos or pmos)", "gates": "Gate names in strip order",
-    "nets": "Diffusion nets, one more than gates", "w": "Width, one for the strip or one for each gate", "l": "Length",
+    "type": "Device (nmos or sg13_lv_nmos, pmos or sg13_lv_pmos)", "gates": "Gate names in strip order",
+    "nets": "Diffusion nets, one more than gates", "w": "Width in um, one for the strip or one for each gate",
+    "l": "Length in um",
     "fingers": "Fingers of each gate (empty for one each)",
     "contacts": "Contacted diffusions (1 or 0 each, empty for all)",
-    "cont_low": "Contact keep-out from the lower Activ edge (empty for Cnt.c)",
-    "cont_high": "Contact keep-out from the upper Activ edge (empty for Cnt.c)",
-    "poly_low": "Gate extension below the Activ (empty for Gat.c)",
-    "poly_high": "Gate extension above the Activ (empty for Gat.c)",
+    "cont_low": "Contact keep-out from the lower Activ edge in um (empty for Cnt.c)",
+    "cont_high": "Contact keep-out from the upper Activ edge in um (empty for Cnt.c)",
+    "poly_low": "Gate extension below the Activ in um (empty for Gat.c)",
+    "poly_high": "Gate extension above the Activ in um (empty for Gat.c)",
     "implant": "Draw the pSD of a pmos strip (yes or no)",
     "well": "Draw the NWell of a pmos strip (yes or no)",
     "align": "Edge that the gates share when their widths differ (bottom or top)"}
@@ -44,8 +49,8 @@ GATE_DEFAULTS = {"cell": "INV_X1", "function": "", "wn_ref": "", "wp_ref": ""}
 GATE_PARAMETERS = {
     "cell": "Cell of the cell table (used while function is empty)",
     "function": "Cell function such as Y = !(A & B), which replaces cell",
-    "wn_ref": "Reference inverter NMOS width (empty for the table's or INV_X1's)",
-    "wp_ref": "Reference inverter PMOS width (empty for the table's or INV_X1's)"}
+    "wn_ref": "Reference inverter NMOS width in um (empty for the table's or INV_X1's)",
+    "wp_ref": "Reference inverter PMOS width in um (empty for the table's or INV_X1's)"}
 MOST_SITES = 12
 
 
@@ -80,7 +85,9 @@ def strip_parameters(values):
     if unknown:
         raise LayoutError(f"mos_strip has no parameter {unknown[0]}")
     values = STRIP_DEFAULTS | dict(values)
-    kind = str(values["type"]).strip()
+    kind = KINDS.get(str(values["type"]).strip())
+    if kind is None:
+        raise LayoutError(f"parameter type = {values['type']!r} is none of {', '.join(KINDS)}")
     gates = names(values["gates"], "gates")
     nets = names(values["nets"], "nets")
     widths = [length(word, "w") for word in str(values["w"]).split(",")]
@@ -98,7 +105,7 @@ def strip_parameters(values):
     _, template = tech()
     most = template.get(f"{kind}.finger_max")
     if most is not None and max(widths) > most + 1e-9:
-        raise LayoutError(f"parameter fingers gives a {max(widths)} um finger, above the template's {kind}.finger_max ({most}); "
+        raise LayoutError(f"parameter fingers gives a {max(widths)} um finger, above the template's {kind}.finger_max ({most} um); "
                           "raise fingers or lower w")
     contacts = None
     if str(values.get("contacts", "")).strip():
@@ -121,32 +128,126 @@ def tap_parameters(values):
     if unknown:
         raise LayoutError(f"tap has no parameter {unknown[0]}")
     word = str((TAP_DEFAULTS | dict(values))["width"]).strip()
-    if not word.isdigit() or int(word) < 1:
+    if not re.fullmatch(r"[0-9]+", word):
         raise LayoutError(f"parameter width = {word!r} is no whole number of sites")
-    tap_shapes(int(word))
-    return int(word)
+    sites = int(word)
+    _, template = tech()
+    if sites < template["tap.sites"]:
+        raise LayoutError(f"parameter width = {sites} sites is below the tap's {template['tap.sites']} (tap.sites)")
+    if sites > MOST_TAP_SITES:
+        raise LayoutError(f"parameter width = {sites} sites is above the {MOST_TAP_SITES} sites that a tap slice can have")
+    tap_shapes(sites)
+    return sites
 
 
 def _planner():
     """The planner's modules, which need the repository on sys.path and the packages of its .venv."""
     try:
-        from laneslice import networks, plan, table
+        from laneslice import euler, networks, plan, table
     except ImportError as error:
         if getattr(error, "name", None) == "laneslice":
             raise LayoutError("the gate PCell cannot import the planner (laneslice); register the library through "
                               "klayout/pymacros/laneslice.lym, which puts the repository root on sys.path") from None
         raise LayoutError(f"the gate PCell cannot import the planner ({error}); run make setup to make the repository's .venv, "
                           "then restart KLayout") from None
-    return networks, plan, table
+    return euler, networks, plan, table
+
+
+def _reference(text, key, kind):
+    """A reference width in um, no narrower than a device and no wider than a gate of MOST_SITES holds as an inverter."""
+    rules, template = tech()
+    width = length(text, key)
+    if width < rules["Act.a"] - 1e-9:
+        raise LayoutError(f"parameter {key} = {width:g} um is below Act.a ({rules['Act.a']} um), the narrowest that the "
+                          f"reference inverter's {kind} can be")
+    fingers = most_fingers(MOST_SITES)
+    widest = round(fingers * template[f"{kind}.finger_max"], 6)
+    if width > widest + 1e-9:
+        raise LayoutError(f"parameter {key} = {width:g} um is above {widest:g} um, the widest {kind} that a gate of "
+                          f"{MOST_SITES} sites holds ({fingers} fingers of {kind}.finger_max)")
+    return width
+
+
+def _folded(networks, stages, wn, wp, limits):
+    """[(sizes, folds, gates in the strips)] of each stage, folded as the planner folds it."""
+    found = []
+    for stage in stages:
+        sizes = networks.widths(stage.tree, wn, wp)
+        folds = networks.fingers(stage.tree, sizes, limits["nmos"], limits["pmos"])
+        found.append((sizes, folds, sum(folds[signal] for signal in networks.occurrences(stage.tree).values())))
+    return found
+
+
+def _widest(networks, stages, key, limits, sites, scale):
+    """The widest reference width in um for key whose own folding alone leaves the strips within sites, or 0."""
+    network, kind = {"wn_ref": ("pdn", "nmos"), "wp_ref": ("pun", "pmos")}[key]
+    alone = {"nmos": math.inf, "pmos": math.inf} | {kind: limits[kind]}
+    depths = {depth for stage in stages for depth in networks.depths(stage.tree, network).values()}
+    # a device takes one more finger just past k finger limits over its depth, so the widest width is one of those steps
+    steps = sorted({limits[kind] * k / depth for depth in depths for k in range(1, most_fingers(sites) + 1)}, reverse=True)
+    for step in steps:
+        width = math.floor(step / scale / 0.005 + 1e-6) * 0.005
+        if sites_for([count for *_, count in _folded(networks, stages, width * scale, width * scale, alone)]) <= sites:
+            return round(width, 6)
+    return 0.0
+
+
+def _check_folding(networks, stages, widths, limits, sites, room, subject, thing, drive):
+    """Refuse reference widths whose fingers a cell of sites cannot hold, or that leave a finger below Act.a.
+
+    widths holds (um, how the message names it) for wn_ref and wp_ref.
+    """
+    rules, _ = tech()
+    (wn, said_n), (wp, said_p) = widths["wn_ref"], widths["wp_ref"]
+    said = {"wn_ref": said_n, "wp_ref": said_p}
+    wn, wp = wn * drive, wp * drive
+
+    # gates in the strips
+    folded = _folded(networks, stages, wn, wp, limits)
+    counts = [count for *_, count in folded]
+    if sites_for(counts) > sites:
+        unfolded = [count for *_, count in _folded(networks, stages, wn, wp, {"nmos": math.inf, "pmos": math.inf})]
+        if sites_for(unfolded) > sites:
+            raise LayoutError(f"{subject} has {sum(unfolded)} gates in its strips, which take at least {sites_for(unfolded)} "
+                              f"sites at one finger each, more than {room}")
+        blamed = []
+        for key, kind in (("wn_ref", "nmos"), ("wp_ref", "pmos")):
+            alone = {"nmos": math.inf, "pmos": math.inf} | {kind: limits[kind]}
+            if sites_for([count for *_, count in _folded(networks, stages, wn, wp, alone)]) > sites:
+                blamed.append(key)
+        if not blamed:
+            raise LayoutError(f"{said['wn_ref']} and {said['wp_ref']} fold {thing} into {sum(counts)} fingers, which take at "
+                              f"least {sites_for(counts)} sites, more than {room}; lower either")
+        key = blamed[0]
+        widest = _widest(networks, stages, key, limits, sites, drive)
+        if widest < rules["Act.a"] - 1e-9:
+            raise LayoutError(f"{subject} folds into fingers that take more than {room} at any {key} from Act.a "
+                              f"({rules['Act.a']} um) up")
+        raise LayoutError(f"{said[key]} folds {thing} into {sum(counts)} fingers, which take at least {sites_for(counts)} sites, "
+                          f"more than {room}; {key} can be at most {widest:g} um here")
+
+    # fingers that the other network folds
+    for stage, (sizes, folds, _) in zip(stages, folded):
+        for path, signal in networks.occurrences(stage.tree).items():
+            for at, (key, other, kind) in enumerate((("wn_ref", "wp_ref", "nmos"), ("wp_ref", "wn_ref", "pmos"))):
+                finger = round(sizes[path][at] / folds[signal], 6)
+                if finger < rules["Act.a"] - 1e-9:
+                    raise LayoutError(f"{said['wn_ref']} and {said['wp_ref']} fold gate {signal} into {folds[signal]} fingers, "
+                                      f"which leaves its {kind} fingers {finger:g} um wide, below Act.a ({rules['Act.a']} um); "
+                                      f"raise {key} or lower {other}")
 
 
 def gate_parameters(values):
-    """(plan, sites, (width, shapes, labels)) of a gate from its string parameters."""
+    """(plan, sites, (width, shapes, labels)) of a gate from its string parameters.
+
+    Every limit of the parameters is checked before the planner searches for a gate order, since the search and
+    the drawing can take long and fail far from the parameter that caused it.
+    """
     unknown = sorted(set(values) - set(GATE_DEFAULTS))
     if unknown:
         raise LayoutError(f"gate has no parameter {unknown[0]}")
     values = GATE_DEFAULTS | dict(values)
-    networks, planner, cell_table = _planner()
+    euler, networks, planner, cell_table = _planner()
     try:
         table = planner.read_table()
         limits = planner.limits_of(build_folder() / "template.json")
@@ -157,10 +258,12 @@ def gate_parameters(values):
     function, cell = str(values["function"]).strip(), str(values["cell"]).strip()
     if function:
         try:
-            output, inputs, _ = networks.stages(function)
+            output, inputs, stages = networks.stages(function)
         except ValueError as error:
             raise LayoutError(f"parameter function = {function!r}: {error}") from None
         name, entry, sites = "GATE", {"function": function, "pins": {pin: "input" for pin in inputs} | {output: "output"}}, None
+        subject, thing = f"parameter function = {function!r}", f"the function {function!r}"
+        room = f"the {MOST_SITES} sites that a gate can have"
     elif not cell:
         raise LayoutError("parameter cell is empty and so is parameter function; give one of them")
     elif cell not in table:
@@ -169,9 +272,33 @@ def gate_parameters(values):
         raise LayoutError(f"parameter cell = {cell!r} has a fixed netlist and no gate plan; place its own PCell")
     else:
         name, entry, sites = cell, dict(table[cell]), table[cell].get("sites")
-    for key in ("wn_ref", "wp_ref"):
+        subject = thing = f"cell {cell}"
+        room = f"the {sites} sites of {cell} in the cell table" if sites else f"the {MOST_SITES} sites that a gate can have"
+        try:
+            _, _, stages = networks.stages(entry.get("function", ""))
+        except ValueError as error:
+            raise LayoutError(f"cell {cell}: function {entry.get('function', '')!r}: {error}") from None
+
+    # limits of the widths and of the function, before the search
+    widths = {}
+    for key, kind in (("wn_ref", "nmos"), ("wp_ref", "pmos")):
         if str(values[key]).strip():
-            entry[key] = length(values[key], key)
+            entry[key] = _reference(values[key], key, kind)
+            widths[key] = (entry[key], f"parameter {key} = {entry[key]:g} um")
+        else:
+            origin = entry if key in entry else table.get(planner.REFERENCE, {})
+            width = origin.get(key)
+            if isinstance(width, (int, float)) and not isinstance(width, bool) and width > 0:
+                widths[key] = (width, f"{key} = {width:g} um ({name if origin is entry else planner.REFERENCE}'s)")
+    if function:
+        for stage in stages:
+            if reason := networks.crowded(stage.tree, euler.MOST_ARRANGEMENTS):
+                raise LayoutError(f"parameter function = {function!r} has {networks.arrangement_count(stage.tree)} orders of "
+                                  f"its chains, more than the {euler.MOST_ARRANGEMENTS} that are searched, because {reason}")
+    # a width that the table lacks or garbles is the planner's to report
+    if len(widths) == 2:
+        _check_folding(networks, stages, widths, limits, sites or MOST_SITES, room, subject, thing, planner.drive(name))
+
     try:
         found = planner.plan_cell(name, entry, table, limits)
     except planner.PlanError as error:
@@ -184,8 +311,7 @@ def gate_parameters(values):
     try:
         sites, drawn = narrowest(found, MOST_SITES)
     except LayoutError as error:
-        given = f"parameter function = {function!r}" if function else f"parameter cell = {cell!r}"
-        raise LayoutError(f"{given} gives no cell: {error}") from None
+        raise LayoutError(f"{subject} gives no cell: {error}") from None
     return found, sites, drawn
 
 
@@ -215,7 +341,7 @@ class Tap(pya.PCellDeclarationHelper):
 
     def __init__(self):
         super().__init__()
-        self.param("width", self.TypeString, "Width in sites", default=TAP_DEFAULTS["width"])
+        self.param("width", self.TypeString, f"Width in sites (tap.sites to {MOST_TAP_SITES})", default=TAP_DEFAULTS["width"])
 
     def display_text_impl(self):
         return f"tap({self.width} sites)"

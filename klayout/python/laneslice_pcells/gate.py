@@ -86,6 +86,33 @@ def least_sites(plan):
     return _holding(_length(_strips(plan, rules, t["gate.length"], _toward(plan)), rules), t)
 
 
+def shortest(counts):
+    """The least length in um of strips with these numbers of gates side by side, known before any gate order.
+
+    Every gap is taken at the poly contact's least and every end at its shortest contact column, so the strips
+    of a plan (least_sites) are never shorter.
+    """
+    rules, t = tech()
+    gap = 2 * rules["Cnt.f"] + rules["Cnt.a"]
+    end = rules["Cnt.c"] + rules["Cnt.a"] + min(rules["Cnt.f"], rules["Gat.d"] + rules["Cnt.c"])
+    strips = sum(2 * end + count * t["gate.length"] + (count - 1) * gap for count in counts)
+    return strips + rules["Act.b"] * (len(counts) - 1)
+
+
+def sites_for(counts):
+    """The fewest sites that can hold strips with these numbers of gates, an estimate from below."""
+    _, t = tech()
+    return _holding(shortest(counts), t)
+
+
+def most_fingers(sites):
+    """The most gates, fingers counted singly, of one strip that a cell of `sites` sites can hold."""
+    count = 0
+    while sites_for([count + 1]) <= sites:
+        count += 1
+    return count
+
+
 def narrowest(plan, most):
     """(sites, drawn cell) of the narrowest cell of at most `most` sites that the gate assembly can draw.
 

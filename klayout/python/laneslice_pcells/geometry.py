@@ -56,9 +56,9 @@ def length(text, name):
     try:
         value = float(word[:-1]) * scales[word[-1]] if word and word[-1] in scales else float(word)
     except ValueError:
-        raise LayoutError(f"parameter {name} = {text!r} is no length") from None
+        raise LayoutError(f"parameter {name} = {text!r} is no length in um (such as 0.74, 0.74u or 740n)") from None
     if not math.isfinite(value) or value <= 0:
-        raise LayoutError(f"parameter {name} = {text!r} is no positive length")
+        raise LayoutError(f"parameter {name} = {text!r} is no positive length in um")
     if abs(value / 0.005 - round(value / 0.005)) > 1e-6:
         raise LayoutError(f"parameter {name} = {text!r} is off the 0.005 um grid")
     return snap(value)
@@ -156,22 +156,24 @@ def strip_plan(kind, gates, nets, widths, l, contacts=None, gaps=None, align="bo
         raise LayoutError(f"parameter contacts has {len(contacts)} entries for {len(nets)} diffusion nets")
     if not (contacts[0] and contacts[-1]):
         raise LayoutError("parameter contacts leaves a strip end uncontacted")
-    if l < rules["Gat.a"]:
-        raise LayoutError(f"parameter l = {l} is below Gat.a ({rules['Gat.a']})")
+    if l < rules["Gat.a"] - 1e-9:
+        raise LayoutError(f"parameter l = {l:g} um is below Gat.a ({rules['Gat.a']} um)")
     for w in widths:
         if w < rules["Act.a"] - 1e-9:
-            raise LayoutError(f"parameter w = {w} is below Act.a ({rules['Act.a']})")
+            raise LayoutError(f"parameter w = {w:g} um is below Act.a ({rules['Act.a']} um)")
     cont_low = rules["Cnt.c"] if cont_low is None else cont_low
     cont_high = rules["Cnt.c"] if cont_high is None else cont_high
-    if cont_low < rules["Cnt.c"] or cont_high < rules["Cnt.c"]:
-        raise LayoutError(f"contacts keep at least Cnt.c ({rules['Cnt.c']}) from the strip's ends")
+    for name, value in (("cont_low", cont_low), ("cont_high", cont_high)):
+        if value < rules["Cnt.c"] - 1e-9:
+            raise LayoutError(f"parameter {name} = {value:g} um is below Cnt.c ({rules['Cnt.c']} um), the least that contacts "
+                              "keep from the Activ edge")
     least = least_gaps(contacts, widths, rules)
     gaps = least if gaps is None else [snap(gap) for gap in gaps]
     if len(gaps) != len(least):
         raise LayoutError(f"parameter gaps has {len(gaps)} entries for {len(least)} inner diffusions")
     for n, (gap, need) in enumerate(zip(gaps, least), 1):
         if gap < need - 1e-9:
-            raise LayoutError(f"the diffusion of net {nets[n]} is {gap} um between its gates, below the least {need}")
+            raise LayoutError(f"the diffusion of net {nets[n]} is {gap} um between its gates, below the least {need} um")
 
     # height of each diffusion, and where its gates are narrower
     pad = pad_height(rules)
@@ -251,8 +253,10 @@ def strip_shapes(plan, poly_low=None, poly_high=None, implant=True, well=True):
     given = (poly_low is not None, poly_high is not None)
     poly_low = rules["Gat.c"] if poly_low is None else poly_low
     poly_high = rules["Gat.c"] if poly_high is None else poly_high
-    if poly_low < rules["Gat.c"] or poly_high < rules["Gat.c"]:
-        raise LayoutError(f"a gate extends less than Gat.c ({rules['Gat.c']}) past the Activ")
+    for name, value in (("poly_low", poly_low), ("poly_high", poly_high)):
+        if value < rules["Gat.c"] - 1e-9:
+            raise LayoutError(f"parameter {name} = {value:g} um is below Gat.c ({rules['Gat.c']} um), the least that a gate "
+                              "extends past the Activ")
     l, half = plan["l"], rules["Cnt.a"] / 2
     shapes = {"Activ": list(plan["activ"]), "GatPoly": [], "Cont": [], "Metal1": []}
     for n, (name, x, _) in enumerate(plan["gates"]):
@@ -261,7 +265,7 @@ def strip_shapes(plan, poly_low=None, poly_high=None, implant=True, well=True):
         if short > 1e-9:
             if all(given):
                 raise LayoutError(f"parameters poly_low and poly_high leave gate {name} {l * (high - low):.4f} um2 of GatPoly, "
-                                  f"below Gat.e ({rules['Gat.e']})")
+                                  f"below Gat.e ({rules['Gat.e']} um2)")
             grow = snap_up(short / 2) if not any(given) else snap_up(short)
             low = snap(low - grow) if not given[0] else low
             high = snap(high + grow) if not given[1] else high

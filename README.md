@@ -120,8 +120,65 @@ the build stops on a value that breaks one.
 | `tests/` | pytest, with the inputs that the tests use in `cases/` |
 | `doc/` | design notes and the table of review findings |
 
-To use the PCells in KLayout, put the kit's and this repository's `klayout` folders on `KLAYOUT_PATH` and set
-the layout's technology to `sg13g2`; the library reads the checked rules and template from `build/`. The `gate`
-PCell takes a `cell` of the table, or a `function` with `wn_ref` and `wp_ref`, and plans it with the project's
-`.venv` (made by `make setup`), which the autorun macro puts on the path. The design notes "Gate planner" and
-"Gate assembly" in `doc/` describe how a cell is planned and drawn.
+## PCells
+
+The PCell library `laneslice` holds `mos_strip` (one diffusion strip of series or parallel transistors with
+straight gates), `tap` (the tap slice) and `gate` (a logic cell, planned and drawn as `make gds` draws it). To use
+them in KLayout, put the kit's and this repository's `klayout` folders on `KLAYOUT_PATH` and set the layout's
+technology to `sg13g2`; the library reads the checked rules and template from `build/`. The `gate` PCell plans
+with the project's `.venv` (made by `make setup`), which the autorun macro puts on the path. The design notes
+"Gate planner" and "Gate assembly" in `doc/` describe how a cell is planned and drawn.
+
+A script places a PCell with `laneslice_pcells.place(layout, name, parameters)`, which reads every parameter
+first and raises `LayoutError` with the parameter's name and limit before anything is searched or drawn.
+KLayout's own `layout.create_cell(name, "laneslice", parameters)` runs the same checks, but KLayout catches the
+error, prints it on stderr and leaves an empty cell, and it drops an unknown parameter name without a word, so a
+script built on it runs on.
+
+    import laneslice_pcells
+
+    nand = laneslice_pcells.place(layout, "gate", {"function": "Y = !(A & B)", "wn_ref": "0.74u", "wp_ref": "1.115u"})
+
+Every parameter is a string, as in the kit's PCells. A length is in um, written plain (`0.74`) or with a suffix
+(`0.74u`, `740n`), and must lie on the 0.005 um grid. The rule and template values in parentheses below are
+those of the current `build/rules.json` and `build/template.json`; the PCells read them from there.
+
+| `mos_strip` | default | meaning | limits |
+|---|---|---|---|
+| `type` | `nmos` | device: `nmos` or `sg13_lv_nmos`, `pmos` or `sg13_lv_pmos` (the kit's names draw the same strip) | one of these four |
+| `gates` | `A` | gate names in strip order, comma-separated | |
+| `nets` | `VSS,Y` | diffusion nets | one more than the gates |
+| `w` | `0.74u` | width in um, one for the strip or one for each gate | at least Act.a (0.15 um); each finger at most `nmos.finger_max` (1.56 um) or `pmos.finger_max` (1.92 um) |
+| `l` | `0.13u` | length in um | at least Gat.a (0.13 um) |
+| `fingers` | empty, one each | fingers of each gate | 1 to 64 |
+| `contacts` | empty, all | contacted diffusions, 1 or 0 each | both ends contacted |
+| `cont_low`, `cont_high` | empty, Cnt.c | contact keep-out from the lower and upper Activ edge, in um | at least Cnt.c (0.07 um) |
+| `poly_low`, `poly_high` | empty, Gat.c | gate extension below and above the Activ, in um | at least Gat.c (0.18 um), and each gate at least Gat.e (0.09 um2) |
+| `implant`, `well` | `yes` | draw the pSD and the NWell of a pmos strip | yes or no |
+| `align` | `bottom` | edge that gates of unequal width share | bottom or top |
+
+| `tap` | default | meaning | limits |
+|---|---|---|---|
+| `width` | `2` | width in sites | `tap.sites` (2) to 72 |
+
+A tap slice of 72 sites is as wide as the pitch of the block's TAP columns (`tap.column_sites`), so a wider one
+would leave no room for logic between two columns.
+
+| `gate` | default | meaning | limits |
+|---|---|---|---|
+| `cell` | `INV_X1` | logic cell of the cell table, used while `function` is empty | no cell with a fixed netlist (TAP, FILL) |
+| `function` | empty | cell function such as `Y = !(A & B)`, which replaces `cell` | at most 16 inputs, and at most 720 orders of its chains |
+| `wn_ref`, `wp_ref` | empty, the table's or INV_X1's | reference inverter NMOS and PMOS width in um | from Act.a (0.15 um) up to 15.6 um (NMOS) and 19.2 um (PMOS), and less for most functions |
+
+The planner sizes each transistor by its stack depth against the reference widths and folds it into fingers of
+at most the finger limit, and one input's fingers are shared by both strips. Those fingers must fit in the cell,
+which is the table's width for a table cell and at most 12 sites for a function. A strip of 12 sites holds 10
+fingers, so an inverter can take 10 fingers of 1.56 um (NMOS) and 1.92 um (PMOS), which are the upper limits
+above. A deeper stack folds into more fingers, and the error then gives the limit for that function (for
+`Y = !(A & B)`, `wn_ref` can be at most 3.9 um). A `wn_ref` that folds an input into many fingers beside a narrow
+`wp_ref` would leave its PMOS fingers below Act.a, and is refused as well, as is a function whose gates do not
+fit at one finger each.
+
+A chain is the list of operands of one AND or OR. The planner tries every order of every chain, n! orders for a
+chain of n operands, multiplied over the chains, and stops above 720. One chain can therefore have at most 6
+operands, and fewer beside other chains (`Y = !((A | B | C | D | E) & F & G)` takes 5! times 3!, exactly 720).
