@@ -10,6 +10,13 @@ from klayout_run import klayout
 REPO = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
+# The package imports pya, which the klayout wheel in the venv provides, so its library is registered here as well.
+sys.path.insert(0, str(REPO / "klayout" / "python"))
+import laneslice_pcells  # noqa: E402
+import pya  # noqa: E402
+from laneslice import euler, networks, plan as planner  # noqa: E402
+from laneslice_pcells.geometry import LayoutError  # noqa: E402
+
 
 def test_kit_and_laneslice_pcells_together(tmp_path):
     out = tmp_path / "pair.gds"
@@ -100,12 +107,6 @@ def test_assemble_refuses_a_fixed_cell_without_class(tmp_path):
 
 
 # parameters at their limits, refused before anything is drawn or searched
-
-sys.path.insert(0, str(REPO / "klayout" / "python"))
-import laneslice_pcells  # noqa: E402
-import pya  # noqa: E402
-from laneslice import euler, networks, plan as planner  # noqa: E402
-from laneslice_pcells.geometry import LayoutError  # noqa: E402
 
 FUNCTION = "Y = !(A & B)"
 NAND12 = "Y = !(A & B & C & D & E & F & G & H & I & J & K & L)"
