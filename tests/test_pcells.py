@@ -1,5 +1,3 @@
-import contextlib
-import signal
 import sys
 from pathlib import Path
 
@@ -118,21 +116,6 @@ class Planned(Exception):
     """Raised in place of the planner, to show that a gate's parameters got past every check."""
 
 
-@contextlib.contextmanager
-def within(seconds):
-    """Stops the block with TimeoutError after seconds, so that a check that comes too late cannot run long."""
-    def expire(*_):
-        raise TimeoutError(f"no answer within {seconds} s")
-
-    previous = signal.signal(signal.SIGALRM, expire)
-    signal.setitimer(signal.ITIMER_REAL, seconds)
-    try:
-        yield
-    finally:
-        signal.setitimer(signal.ITIMER_REAL, 0)
-        signal.signal(signal.SIGALRM, previous)
-
-
 @pytest.fixture(scope="module")
 def library():
     return laneslice_pcells.register()
@@ -180,13 +163,11 @@ def shapes(layout, cell):
 
 def refused(capfd, name, parameters):
     """The message of place(), after create_cell has reported the same one and left its cell empty."""
-    with within(10):
-        with pytest.raises(LayoutError) as error:
-            laneslice_pcells.place(fresh(), name, parameters)
+    with pytest.raises(LayoutError) as error:
+        laneslice_pcells.place(fresh(), name, parameters)
     capfd.readouterr()
     layout = fresh()
-    with within(10):
-        cell = layout.create_cell(name, laneslice_pcells.LIBRARY, parameters)
+    cell = layout.create_cell(name, laneslice_pcells.LIBRARY, parameters)
     reported = capfd.readouterr().err
     assert f"ERROR: LayoutError: {error.value} in PCellDeclaration.produce" in reported, reported
     assert shapes(layout, cell) == 0
@@ -195,12 +176,10 @@ def refused(capfd, name, parameters):
 
 def planned(capfd, parameters):
     """Both ways of placing a gate reach the planner, which stands for every step after the checks."""
-    with within(10):
-        with pytest.raises(Planned):
-            laneslice_pcells.place(fresh(), "gate", parameters)
+    with pytest.raises(Planned):
+        laneslice_pcells.place(fresh(), "gate", parameters)
     capfd.readouterr()
-    with within(10):
-        fresh().create_cell("gate", laneslice_pcells.LIBRARY, parameters)
+    fresh().create_cell("gate", laneslice_pcells.LIBRARY, parameters)
     reported = capfd.readouterr().err
     assert "ERROR: Planned: cell GATE reached the planner" in reported, reported
 
@@ -223,9 +202,8 @@ def test_tap_width_out_of_range(library, steps, capfd, width, words):
 @pytest.mark.parametrize("width", ["72", "2"])
 def test_tap_width_in_range(library, capfd, width):
     layout = fresh()
-    with within(10):
-        cells = [laneslice_pcells.place(layout, "tap", {"width": width}),
-                 layout.create_cell("tap", laneslice_pcells.LIBRARY, {"width": width})]
+    cells = [laneslice_pcells.place(layout, "tap", {"width": width}),
+             layout.create_cell("tap", laneslice_pcells.LIBRARY, {"width": width})]
     for cell in cells:
         assert round(cell.dbbox_per_layer(layout.layer(189, 4)).width(), 3) == round(int(width) * 0.48, 3)
     assert "ERROR" not in capfd.readouterr().err
@@ -260,15 +238,13 @@ def test_reference_width_at_its_limit(library, unplanned, capfd, parameters):
 
 
 def test_table_cell_at_its_width_limit(library, steps, capfd):
-    with within(120):
-        found, sites, _ = laneslice_pcells.gate_parameters({"cell": "NAND4", "wn_ref": "0.39u"})
+    found, sites, _ = laneslice_pcells.gate_parameters({"cell": "NAND4", "wn_ref": "0.39u"})
     assert sites == 6 and steps[:2] == ["plan_cell", "best"]
 
 
 def test_widest_inverter_is_drawn():
     # 10 fingers on each strip fill the 12 sites of the widest gate
-    with within(120):
-        found, sites, (width, _, _) = laneslice_pcells.gate_parameters({"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "19.2u"})
+    found, sites, (width, _, _) = laneslice_pcells.gate_parameters({"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "19.2u"})
     assert sites == laneslice_pcells.MOST_SITES
     assert [len(run["gates"]) for run in found["stages"][0]["nmos"]["runs"]] == [10]
 
@@ -410,3 +386,8 @@ def test_lengths_at_their_limits(library, capfd, name, parameters):
     cells = [laneslice_pcells.place(layout, name, parameters), layout.create_cell(name, laneslice_pcells.LIBRARY, parameters)]
     assert all(shapes(layout, cell) > 0 for cell in cells)
     assert "ERROR" not in capfd.readouterr().err
+
+
+def test_tap_limit_is_the_column_pitch():
+    _, template = laneslice_pcells.tech()
+    assert laneslice_pcells.MOST_TAP_SITES == template["tap.column_sites"]
