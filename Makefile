@@ -172,13 +172,16 @@ activity: $(ACTIVITY_CASES:%=build/extracted/%.spice) $(ACTIVITY_CASES:%=build/c
 proof:
 	$(PYTHON) -m laneslice.proof rtl/comparator.v flow/comparator/comparator_cells.v verilog
 
-# Datasheets of the logic cells beside their kit cells, with the Elmore estimate of every arc and the design note's
-# table of estimates, a documentation target that make check leaves out. signoff
+# Datasheets of the logic cells beside their kit cells, with the Elmore estimate of every arc, input capacitance and
+# leakage from our committed Liberty and the kit's at the same corners, and the design note's table of estimates, a
+# documentation target that make check leaves out. signoff
 # sim exits 1 when a row of the bench is missed (peak_idd_wins is), so only a higher status stops here, and the
 # generator refuses a run that left a figure out.
 DATASHEET_LOADS := 2f,5f,10f,23.4f,50f,100f
 DATASHEET_NOMINAL := 23.4f
-datasheets: $(GDS) $(PLANS) $(EXTRACTED) .venv/done
+KIT_LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib
+DATASHEET_KIT_LIBS := tt=$(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib ss=$(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib
+datasheets: $(GDS) $(PLANS) $(EXTRACTED) $(CORNERS:%=lib/laneslice_%.lib) lef/laneslice_site.lef .venv/done
 	rm -rf build/datasheets && mkdir -p build/datasheets
 	signoff run signoff/laneslice.toml --only lvs --out build/datasheets/lvs > build/datasheets/lvs.log || { cat build/datasheets/lvs.log; exit 1; }
 	for corner in $(CORNERS); do \
@@ -187,7 +190,8 @@ datasheets: $(GDS) $(PLANS) $(EXTRACTED) .venv/done
 		if [ $$status -gt 1 ]; then cat build/datasheets/$$corner.log; exit 1; fi; \
 		printf 'command: %s\ndate: %s\nsignoff: %s\n' "$$command" "$$(date +%F)" "$$(signoff --version)" > build/datasheets/$$corner/run.txt; \
 	done
-	$(PYTHON) -m laneslice.datasheet $(foreach corner,$(CORNERS),--run $(corner)=build/datasheets/$(corner)) --areas build/datasheets/lvs/report.json \
+	$(PYTHON) -m laneslice.datasheet $(foreach corner,$(CORNERS),--run $(corner)=build/datasheets/$(corner) --lib $(corner)=lib/laneslice_$(corner).lib) \
+		$(DATASHEET_KIT_LIBS:%=--kit-lib %) --site lef/laneslice_site.lef --areas build/datasheets/lvs/report.json \
 		--nominal $(DATASHEET_NOMINAL) --out doc/datasheets --elmore-table doc/elmore_estimates.rst
 
 test: library cases block build/extracted/ACT_NAND2.spice

@@ -96,7 +96,7 @@ then runs `make check`.
 | `make platform`, `make block` | the ORFS platform of our cells in `build/platform/laneslice`, and the comparator placed and routed in `build/block` (the design note "The comparator block" in `doc/`), which signoff's routed check judges |
 | `make block-gds` | the block's GDS streamed again from the routed database with the cells' GDS as now built, without routing again |
 | `make picture` | `doc/comparator.png`, the routed block rendered by KLayout |
-| `make datasheets` | `doc/datasheets/CELL.rst` and `CELL.png` of each logic cell beside its kit cell, from `signoff sim` of the bench `kit_compare` over a sweep of loads at tt and ss, with the Elmore estimate of every arc (`laneslice/elmore.py`) and the design note's table of estimates `doc/elmore_estimates.rst` (not part of `make check`) |
+| `make datasheets` | `doc/datasheets/CELL.rst` and `CELL.png` of each logic cell beside its kit cell, from `signoff sim` of the bench `kit_compare` over a sweep of loads at tt and ss, led by a summary of every arc's delay and its margin against the kit cell, with input capacitance and leakage from the committed Liberty and the kit's at the same corners, the Elmore estimate of every arc (`laneslice/elmore.py`) and the design note's table of estimates `doc/elmore_estimates.rst` (not part of `make check`) |
 | `make cases` | the test cells of the gate assembly (`tests/cases/cells_cases.toml`) into `build/cases/`, which `signoff run signoff/cases.toml --only drc,lvs` judges in `make check` |
 | `make activity` | `doc/activity_figures.rst`: the activity model against ngspice on a NAND2 test cell, and the two input orders of a NAND4 test cell under random inputs (the design note "Activity and input order"; not part of `make check`) |
 
