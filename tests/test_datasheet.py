@@ -804,3 +804,9 @@ def test_supply_split_of_inv_x1(tmp_path):
     assert np.trapezoid(vdd[ramp], time[ramp]) < 0
     assert np.trapezoid(vnw, time) > 0
     assert np.trapezoid(vdd + vnw, time) < 0
+
+
+@pytest.mark.parametrize("shares", [[-1.8, -9.6, -4.0], [-9.6, -4.0, -1.8], [1.8, 9.6], [9.6, 1.8]])
+def test_spread_from_least_to_greatest_in_either_order(shares):
+    assert datasheet.spread(shares) == "by 1.8 to 9.6 %"
+    assert datasheet.spread([shares[0]]) == f"by {abs(shares[0]):.1f} %"

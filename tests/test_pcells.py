@@ -320,6 +320,16 @@ def test_input_kept_first_leaves_a_chain_one_operand_more(function, reason):
     assert networks.crowded(stage.tree, euler.MOST_ARRANGEMENTS, "A") == reason
 
 
+@pytest.mark.parametrize("function", [
+    "Y = !((A | B | C | D | E | F | G) & (H | I | J | K | L | M | N | O))",
+    "Y = !((H | I | J | K | L | M | N | O) & (A | B | C | D | E | F | G))",
+])
+def test_the_longer_of_two_long_chains_is_named(function):
+    (stage,) = networks.stages(function)[2]
+    assert networks.crowded(stage.tree, euler.MOST_ARRANGEMENTS) == \
+        "the chain (H | I | J | K | L | M | N | O) has 8 operands and one chain can have at most 6"
+
+
 # strip devices
 
 @pytest.mark.parametrize("kit, ours", [("sg13_lv_nmos", "nmos"), ("sg13_lv_pmos", "pmos")])
