@@ -137,3 +137,31 @@ def test_first_terminal_with_no_clear_node_names_itself(spacing):
     for terminals in ([start, Terminal("the end", {(1.0, 0.0): []})], [start]):
         with pytest.raises(LayoutError, match="net A: the start has no node whose shapes keep clear of the other nets"):
             trial.route(Net("A", terminals))
+
+
+# poly spacing of a terminal's pad
+
+def _pad(x):
+    return [("GatPoly", (x, 0.0, snap(x + 0.3), 0.3))]
+
+
+@pytest.mark.parametrize("left, net, fits", [
+    (0.48, "B", True),     # Gat.b from another net's poly
+    (0.475, "B", False),   # just under it
+    (0.3, "A", True),      # touching poly of its own net
+    (0.475, "A", False),   # under Gat.b from its own net without touching, a notch
+])
+def test_pad_keeps_gat_b(left, net, fits):
+    rules, _ = geometry.tech()
+    found = Router([0.0, 1.0], [0.0, 1.0], rules["M1.b"], half(), poly=[((0.0, 0.0, 0.3, 0.3), "A")], poly_space=rules["Gat.b"])
+    assert rules["Gat.b"] == pytest.approx(0.18)
+    assert found.fits(net, _pad(left)) is fits
+
+
+def test_a_taken_pad_joins_the_poly():
+    rules, _ = geometry.tech()
+    found = Router([0.0, 1.0], [0.0, 1.0], rules["M1.b"], half(), poly_space=rules["Gat.b"])
+    terminal = Terminal("gate", {(0.0, 0.0): _pad(0.0)})
+    found.route(Net("A", [terminal]))
+    assert found.poly == [((0.0, 0.0, 0.3, 0.3), "A")]
+    assert not found.fits("B", _pad(0.45)) and found.fits("B", _pad(0.48))

@@ -50,3 +50,41 @@ sites = 4
 wn_ref = 0.47
 wp_ref = 0.62
 pins = { A = "input", B = "input", Y = "output" }
+
+# Test cells of the wiring techniques. Each is drawn at a width where the router needs the technique that its
+# name gives, which tests/test_techniques.py shows by taking the technique away. TECH_OFFSET's inner net crosses
+# the channel beside A's gate, so A's poly contact moves off the gate's centre.
+[TECH_OFFSET]
+function = "X = A"
+sites = 5
+wn_ref = 0.37
+wp_ref = 0.56
+pins = { A = "input", X = "output" }
+
+# Y crosses the channel between A and B, whose poly contacts move apart, and its leg in the NMOS strip passes
+# over the uncontacted node between A and B.
+[TECH_CROSSING]
+function = "Y = !(A & B)"
+sites = 5
+wn_ref = 0.3
+wp_ref = 0.45
+strips = "channel"
+pins = { A = "input", B = "input", Y = "output" }
+
+# Two fingers of A and two of B, each pair with Y between them; a poly bridge joins each pair under Y's wire.
+[TECH_BRIDGE]
+function = "Y = !(A | B)"
+sites = 7
+wn_ref = 0.74
+wp_ref = 1.12
+strips = "channel"
+pins = { A = "input", B = "input", Y = "output" }
+
+# The rails' columns keep their straps while the others start from one contact.
+[TECH_PARTIAL]
+function = "X = A"
+sites = 5
+wn_ref = 0.5
+wp_ref = 0.74
+strips = "channel"
+pins = { A = "input", X = "output" }

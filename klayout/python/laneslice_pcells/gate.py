@@ -17,6 +17,36 @@ from .router import Net, Router, Terminal, gap
 MOST_ORDERS = 60  # net orders tried before the build stops
 FLAT_PIN = 1.0  # the cost, in um of wire, of a pin bar along a track rather than along a pin column
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
+# The wiring choices that the router adds, in turn, where a cell cannot be wired without them: poly contacts off
+# their gate's centre, a poly bridge between the fingers of one input, the gates' nets routed before the others,
+# contact columns chosen one by one, and two rows of poly contacts a row pitch apart, closer than the tracks
+# allow.
+TECHNIQUES = ("offset", "bridge", "inputs_first", "partial", "rows")
+
+
+def budgets(pitch=None):
+    """The rule budgets of the wiring techniques, in um, from the rule values.
+
+    offset_least is how far a poly contact moves off its gate so that a wire can run up the diffusion column
+    beside it, offset_most(p) how far it may move toward a neighbouring gate p away, crossing(p) what the offsets of
+    two gates p apart add up to where a wire crosses the channel between them, leg the height from a strip's
+    rail-side Activ edge to the top of a Metal1 leg that passes over a column whose contacts keep to the rail side,
+    bridge the least height of a poly bridge and row the pitch of two rows of poly contacts.
+    """
+    rules, t = tech()
+    l, wire = t["gate.length"], t["wire.width"]
+    pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
+    column = rules["Cnt.f"] + rules["Cnt.a"] / 2 + l / 2
+    found = {
+        "offset_least": snap(rules["M1.b"] + wire - column),
+        "leg": snap(rules["Cnt.c"] + rules["Cnt.a"] + rules["M1.c1"] + rules["M1.b"] + rules["M1.a"]),
+        "bridge": rules["Gat.a"],
+        "row": snap(2 * pad + rules["Gat.b"]),
+    }
+    if pitch is not None:
+        found["offset_most"] = snap(pitch - (l / 2 + rules["Gat.b"] + pad))
+        found["crossing"] = snap(2 * (rules["M1.b"] + wire) - pitch)
+    return found
 
 
 def _contacted(stage, kind, net):
@@ -130,8 +160,11 @@ def narrowest(plan, most):
     raise LayoutError(f"{plan['cell']}: the gate assembly draws no cell of {least} to {most} sites ({failure})")
 
 
-def layout_cell(plan, sites):
-    """(width, {layer: boxes}, [(layer, text, x, y)]) of a logic cell drawn from its plan."""
+def layout_cell(plan, sites, techniques=TECHNIQUES):
+    """(width, {layer: boxes}, [(layer, text, x, y)]) of a logic cell drawn from its plan.
+
+    The router first wires the cell as plainly as it can, and adds the techniques one by one where that fails.
+    """
     rules, t = tech()
     name = plan["cell"]
     if plan.get("fixed"):
@@ -163,7 +196,7 @@ def layout_cell(plan, sites):
     poly_low = snap(min(y_n for y_n, _ in places) - rules["Gat.c"])
     poly_high = snap(max(y_p + pmos["height"] for (_, y_p), (_, pmos, _) in zip(places, strips)) + rules["Gat.c"])
     columns, gates = [], []
-    for (nmos, pmos, stage), (y_n, y_p) in zip(strips, places):
+    for run, ((nmos, pmos, stage), (y_n, y_p)) in enumerate(zip(strips, places)):
         if y_n < t["nmos.activ_bottom"] - 1e-9 or y_n + nmos["height"] > t["nmos.activ_top"] + 1e-9 \
                 or y_p < t["nwell.bottom"] + rules["NW.c"] - 1e-9 or y_p + pmos["height"] > t["pmos.activ_top"] + 1e-9:
             raise LayoutError(f"{name}: a strip of {stage['output']} is taller than the template's strip")
@@ -175,7 +208,7 @@ def layout_cell(plan, sites):
                 if cx is not None:
                     columns.append({"kind": kind, "net": net, "x": snap(cx + x), "low": snap(rows[0] + dy), "high": snap(rows[-1] + dy)})
         for signal, gx, _ in nmos["gates"]:
-            gates.append({"signal": signal, "x": snap(gx + x)})
+            gates.append({"signal": signal, "x": snap(gx + x), "run": run})
             shapes["GatPoly"].append((snap(gx + x - l / 2), poly_low, snap(gx + x + l / 2), poly_high))
         x = snap(x + nmos["length"] + rules["Act.b"])
 
@@ -183,14 +216,36 @@ def layout_cell(plan, sites):
     pad, half = rules["Cnt.a"] / 2 + rules["Cnt.d"], rules["Cnt.a"] / 2
     reach = pad + rules["Gat.d"]
     activ = shapes["Activ"]
-    for gate in gates:
-        x1, x2 = gate["x"] - reach, gate["x"] + reach
+    clearance = max(pad + rules["Gat.d"], half + rules["Cnt.e"])
+
+    def channel(x1, x2, keep):
         below = _reach([box for box in activ if box[3] <= t["nwell.bottom"]], x1, x2, max)
         above = _reach([box for box in activ if box[1] >= t["nwell.bottom"]], x1, x2, min)
-        clearance = max(pad + rules["Gat.d"], half + rules["Cnt.e"])
-        gate["low"], gate["high"] = snap(below + clearance), snap(above - clearance)
+        return snap(below + keep), snap(above - keep)
+
+    least = budgets()["offset_least"]
+    for n, gate in enumerate(gates):
+        gate["low"], gate["high"] = channel(gate["x"] - reach, gate["x"] + reach, clearance)
         if gate["low"] > gate["high"]:
             raise LayoutError(f"{name}: gate {gate['signal']} at x = {gate['x']} has no room for a poly contact in the channel")
+        # offsets toward either side, as far as Gat.b from the neighbouring gate allows and no farther than keeps
+        # the pad over its gate
+        gate["offsets"] = {0.0: (gate["low"], gate["high"])}
+        for sign, other in ((1, gates[n + 1] if n + 1 < len(gates) else None), (-1, gates[n - 1] if n else None)):
+            most = min(budgets(abs(other["x"] - gate["x"]))["offset_most"] if other else pad, pad)
+            for offset in sorted({least, most}):
+                if least - 1e-9 <= offset <= most + 1e-9:
+                    low, high = channel(gate["x"] + sign * offset - reach, gate["x"] + sign * offset + reach, clearance)
+                    if low <= high:
+                        gate["offsets"][snap(sign * offset)] = (low, high)
+    # bridges between neighbouring fingers of one input in one strip
+    bridges = []
+    for first, second in zip(gates, gates[1:]):
+        if first["signal"] == second["signal"] and first["run"] == second["run"]:
+            span = (snap(first["x"] - l / 2), snap(second["x"] + l / 2))
+            low, high = channel(span[0], span[1], rules["Gat.d"] + budgets()["bridge"] / 2)
+            if low <= high:
+                bridges.append((first, second, span, low, high))
 
     # the router's grid
     pitch, site = t["cell.track_pitch"], t["cell.site_width"]
@@ -204,13 +259,24 @@ def layout_cell(plan, sites):
     # contact instead and grow as far as the wiring leaves room.
     rails = {"VSS": 0.0, "VDD": height}
     strap_half = half + rules["M1.c1"]
+    unknown = sorted(set(techniques) - set(TECHNIQUES))
+    if unknown:
+        raise LayoutError(f"{name}: the gate assembly knows no wiring technique {unknown[0]!r}")
+    ladder = [(), tuple(techniques)] if techniques else [()]
     failure = None
-    for full in (True, False):
-        try:
-            router = _route(plan, columns, gates, pins_x, xs, ys, lanes, rails, width, full, rules, t)
-            break
-        except LayoutError as error:
-            failure = failure or error
+    for chosen in ladder:
+        # Every column starts with its full strap, or every column from one contact. With partial columns, the
+        # rails' columns start from one contact while the others keep their straps, or the reverse.
+        modes = (True, False) + (("signals", "rails") if "partial" in chosen else ())
+        for full in modes:
+            try:
+                router = _route(plan, columns, gates, bridges, pins_x, xs, ys, lanes, rails, width, full, chosen, rules, t)
+                break
+            except LayoutError as error:
+                failure = failure or error
+        else:
+            continue
+        break
     else:
         raise LayoutError(f"{name}: {failure}")
 
@@ -254,19 +320,33 @@ def layout_cell(plan, sites):
     return width, dict(shapes), labels
 
 
-def _route(plan, columns, gates, pins_x, xs, ys, lanes, rails, width, full, rules, t):
-    """A Router with every net of the cell wired, trying the net orders in turn; raises LayoutError if none works."""
+def _route(plan, columns, gates, bridges, pins_x, xs, ys, lanes, rails, width, full, chosen, rules, t):
+    """A Router with every net of the cell wired with the chosen techniques, trying the net orders in turn; raises
+    LayoutError if none works."""
     pitch = t["cell.track_pitch"]
     half, pad = rules["Cnt.a"] / 2, rules["Cnt.a"] / 2 + rules["Cnt.d"]
     strap_half = half + rules["M1.c1"]
-    rail = t["rail.width"] / 2
+    rail_half = t["rail.width"] / 2
     half_wire = t["wire.width"] / 2
-    base = Router(xs, ys, rules["M1.b"], half_wire, lanes)
+    l = t["gate.length"]
+    edge = half_wire + rules["M1.b"] / 2
+    offsets = {gate["x"]: {offset: span for offset, span in gate["offsets"].items() if edge - 1e-9 <= gate["x"] + offset <= width - edge + 1e-9}
+               if "offset" in chosen else {0.0: (gate["low"], gate["high"])} for gate in gates}
+    xs = sorted(set(xs) | {snap(x + offset) for x, found in offsets.items() for offset in found})
+    if "rows" in chosen:
+        # two rows of poly contacts a row pitch apart at either end of each gate's range
+        row = budgets()["row"]
+        for g in gates:
+            for low, high in offsets[g["x"]].values():
+                ys = sorted(set(ys) | {y for y in (low, snap(low + row), high, snap(high - row)) if low - 1e-9 <= y <= high + 1e-9})
+    poly = [((snap(g["x"] - l / 2), 0.0, snap(g["x"] + l / 2), t["cell.height"]), g["signal"]) for g in gates]
+    base = Router(xs, ys, rules["M1.b"], half_wire, lanes, poly, rules["Gat.b"])
     nets = defaultdict(list)
 
     # diffusion columns: a full strap now, or one contact where the route reaches the column
     for c in columns:
-        if full:
+        on_rail = c["net"] in rails
+        if full is True or (full == "signals" and not on_rail) or (full == "rails" and on_rail):
             strap = (snap(c["x"] - half_wire), snap(c["low"] - strap_half), snap(c["x"] + half_wire), snap(c["high"] + strap_half))
             base.metal.append((strap, c["net"]))
             base.added.append((c["net"], "strap", strap))
@@ -285,22 +365,46 @@ def _route(plan, columns, gates, pins_x, xs, ys, lanes, rails, width, full, rule
             raise LayoutError(f"the {c['kind']} column of {c['net']} at x = {c['x']} lies off every track")
         nets[c["net"]].append(Terminal(f"the {c['kind']} column of {c['net']} at x = {c['x']}", nodes))
 
-    # gates: a poly contact with its pad anywhere in the gate's channel range
-    for gate in gates:
+    # gates: a poly contact with its pad anywhere in the gate's channel range, on the gate or off it to one side
+    def contacts(gate, bridge=None):
         nodes = {}
-        for y in base.ys:
-            if gate["low"] - 1e-9 <= y <= gate["high"] + 1e-9:
-                gx = gate["x"]
-                nodes[(gx, y)] = [("GatPoly", (snap(gx - pad), snap(y - pad), snap(gx + pad), snap(y + pad))),
-                                  ("Cont", (snap(gx - half), snap(y - half), snap(gx + half), snap(y + half))),
-                                  ("Metal1", (snap(gx - half_wire), snap(y - strap_half), snap(gx + half_wire), snap(y + strap_half)))]
+        for offset, (low, high) in offsets[gate["x"]].items():
+            gx = snap(gate["x"] + offset)
+            for y in base.ys:
+                if low - 1e-9 <= y <= high + 1e-9 and (bridge is None or bridge[3] - 1e-9 <= y <= bridge[4] + 1e-9):
+                    shapes = [("GatPoly", (snap(gx - pad), snap(y - pad), snap(gx + pad), snap(y + pad))),
+                              ("Cont", (snap(gx - half), snap(y - half), snap(gx + half), snap(y + half))),
+                              ("Metal1", (snap(gx - half_wire), snap(y - strap_half), snap(gx + half_wire), snap(y + strap_half)))]
+                    if bridge is not None:
+                        tall = budgets()["bridge"] / 2
+                        shapes.append(("GatPoly", (bridge[2][0], snap(y - tall), bridge[2][1], snap(y + tall))))
+                    nodes[(gx, y)] = shapes
+        return nodes
+
+    bridged = {}
+    if "bridge" in chosen:
+        for bridge in bridges:
+            if bridge[0]["x"] not in bridged and bridge[1]["x"] not in bridged:
+                bridged[bridge[0]["x"]] = bridged[bridge[1]["x"]] = bridge
+    done = set()
+    for gate in gates:
+        if gate["x"] in done:
+            continue
+        if gate["x"] in bridged:
+            bridge = bridged[gate["x"]]
+            nodes = contacts(bridge[0], bridge) | contacts(bridge[1], bridge)
+            done |= {bridge[0]["x"], bridge[1]["x"]}
+            what = f"gates {gate['signal']} at x = {bridge[0]['x']} and {bridge[1]['x']}, bridged"
+        else:
+            nodes = contacts(gate)
+            what = f"gate {gate['signal']} at x = {gate['x']}"
         if not nodes:
-            raise LayoutError(f"gate {gate['signal']} at x = {gate['x']} has no poly contact site on a track")
-        nets[gate["signal"]].append(Terminal(f"gate {gate['signal']} at x = {gate['x']}", nodes))
+            raise LayoutError(f"{what} has no poly contact site on a track")
+        nets[gate["signal"]].append(Terminal(what, nodes))
 
     # rails, and a pin bar over two via points on a pin column for every pin
     for net, y in rails.items():
-        base.metal.append(((0.0, snap(y - rail), width, snap(y + rail)), net))
+        base.metal.append(((0.0, snap(y - rail_half), width, snap(y + rail_half)), net))
         if net in nets:
             nets[net].append(Terminal(f"the {net} rail", {(value, y): [] for value in base.xs}, whole=True))
     via, end, side = rules["V1.a"] / 2, rules["V1.c1"], rules["V1.c"]
@@ -343,13 +447,18 @@ def _route(plan, columns, gates, pins_x, xs, ys, lanes, rails, width, full, rule
               snap(min(g["high"], band[1]) + strap_half)), g["signal"]) for g in gates]
     orders = itertools.chain([(plain, inputs), (plain[::-1], inputs[::-1])],
                              ((list(a), list(b)) for a in itertools.permutations(plain) for b in itertools.permutations(inputs)))
+    if "inputs_first" in chosen:
+        # in turn with those, the gates' nets first with no channel kept, and the others around their poly contacts
+        first_inputs = itertools.chain([(None, inputs + plain), (None, inputs[::-1] + plain)],
+                                       ((None, list(b) + list(a)) for b in itertools.permutations(inputs) for a in itertools.permutations(plain)))
+        orders = (order for pair in itertools.zip_longest(orders, first_inputs) for order in pair if order is not None)
     failure, tried = None, 0
     for before, after in itertools.islice(orders, MOST_ORDERS):
         tried += 1
-        trial = Router(xs, ys, rules["M1.b"], half_wire, lanes)
-        trial.metal, trial.added = list(base.metal) + keep, list(base.added)
+        trial = Router(xs, ys, rules["M1.b"], half_wire, lanes, poly, rules["Gat.b"])
+        trial.metal, trial.added = list(base.metal) + (keep if before is not None else []), list(base.added)
         try:
-            for net in first + before:
+            for net in first + (before or []):
                 trial.route(Net(net, nets[net]))
             trial.metal = [entry for entry in trial.metal if entry not in keep]
             for net in after:

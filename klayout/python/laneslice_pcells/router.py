@@ -46,13 +46,15 @@ MOST_NOTCHES = 50  # fills of one net
 
 
 class Router:
-    def __init__(self, xs, ys, space, half, lanes=()):
+    def __init__(self, xs, ys, space, half, lanes=(), poly=(), poly_space=0.0):
         """xs and ys are the grid lines, half is half the wire width; lanes holds (x, y1, y2, net): only net may run
-        along x between y1 and y2."""
+        along x between y1 and y2. poly holds (box, net) of the GatPoly already drawn, which a terminal's GatPoly
+        keeps poly_space from unless it joins a shape of its own net."""
         self.xs, self.ys, self.space, self.half = sorted(set(xs)), sorted(set(ys)), space, half
         self.metal = []  # (box, net)
         self.lanes = list(lanes)
         self.added = []  # (net, layer, box) of pads, bars and contacts
+        self.poly, self.poly_space = list(poly), poly_space
 
     def clear(self, box, net):
         """Whether a new box keeps M1.b from every other net."""
@@ -82,8 +84,19 @@ class Router:
         raise LayoutError(f"net {net}: its notches do not close after {MOST_NOTCHES} fills")
 
     def fits(self, net, shapes):
-        """Whether the Metal1 of a terminal node's shapes keeps M1.b from every other net."""
-        return all(self.clear(box, net) for layer, box in shapes if layer == "Metal1")
+        """Whether the Metal1 of a terminal node's shapes keeps M1.b from every other net, and its GatPoly keeps
+        poly_space from all other poly. A poly shape of the same net may touch it, but not come nearer than
+        poly_space without touching, which would leave a notch."""
+        if not all(self.clear(box, net) for layer, box in shapes if layer == "Metal1"):
+            return False
+        for layer, box in shapes:
+            if layer != "GatPoly":
+                continue
+            for other, owner in self.poly:
+                distance = gap(box, other)
+                if distance < self.poly_space - 1e-9 and (owner != net or distance > 1e-9):
+                    return False
+        return True
 
     def lane_free(self, net, node, after):
         if node[0] != after[0]:
@@ -189,6 +202,8 @@ class Router:
         for layer, box in terminal.nodes[node]:
             if layer == "Metal1":
                 self.metal.append((box, net))
+            elif layer == "GatPoly":
+                self.poly.append((box, net))
             self.added.append((net, layer, box))
 
 
