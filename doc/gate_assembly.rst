@@ -54,6 +54,70 @@ reached, and is never drawn with a short or an open.
 
 Logic cells use GatPoly and Metal1 only. Metal2 and above stay free for the router of the block.
 
+Wiring techniques
+-----------------
+
+The kit's cells wire a crossing output with Metal1 alone by a few techniques, and the builder has them as
+choices of the router. It first wires a cell as above. Where that fails at a width, it tries again with all of
+them:
+
+===================  ===========================================================================================
+technique            what the router may then do
+===================  ===========================================================================================
+``offset``           put a poly contact off its gate's centre, its pad on one side and still over the gate, so
+                     that a wire can run up the diffusion column beside the gate. Two gates with a crossing
+                     between them move their pads apart.
+``bridge``           join two neighbouring fingers of one input with a GatPoly bar in the channel, so that the
+                     pair needs one poly contact and a wire can cross the channel over the bar
+``inputs_first``     route the gates' nets before the others (in turn with the orders above), with no channel
+                     kept, so that the output finds its way around the poly contacts already placed
+``partial``          start the rails' columns from one contact while the other columns keep their straps, or the
+                     reverse, so that a leg inside a strip passes over a column whose contacts keep to one end
+``rows``             put poly contacts on rows a row pitch apart at either end of each gate's range, closer than
+                     the tracks allow, so that two pads that face each other can stand on two rows
+===================  ===========================================================================================
+
+A leg over the opposite strip, over uncontacted series nodes, was open to the router before, as was the mode in
+which every column starts from one contact. Each new pad and bar keeps Gat.b from all other GatPoly, and a pad of
+the same net either touches it or keeps Gat.b too. Pads keep Gat.d and Cnt.e from the Activ at their own place.
+
+The budgets are derived from the rule values in one place (``gate.budgets``), and ``tests/test_budgets.py``
+compares them with the plan's section "Gate assembly":
+
+=============================  =========================================================  ==========
+budget                         from the rules                                             at p = 0.51
+=============================  =========================================================  ==========
+least offset of a pad          M1.b + wire width - (Cnt.f + Cnt.a / 2 + l / 2)            0.085 um
+most offset toward a gate      p - (l / 2 + Gat.b + Cnt.a / 2 + Cnt.d)                    0.115 um
+two offsets at a crossing      2 (M1.b + wire width) - p                                  0.17 um
+leg over a partial column      Cnt.c + Cnt.a + M1.c1 + M1.b + M1.a                        0.62 um
+poly bridge height             Gat.a                                                      0.13 um
+row pitch                      2 (Cnt.a / 2 + Cnt.d) + Gat.b                              0.48 um
+=============================  =========================================================  ==========
+
+A pad moves no farther than half its own width, so it always overlaps its gate. Away from a neighbour that is
+farther than the contacted pitch, the budget of the pad's half width (0.15 um) applies instead.
+
+Each technique has a test cell in ``tests/cases/cells_cases.toml`` that ``tests/test_techniques.py`` draws with
+every technique and, without the technique, sees stop naming a net:
+
+================  ==========================================  =============================================
+cell              function, widths, sites                     stops without
+================  ==========================================  =============================================
+TECH_OFFSET       ``X = A``, 0.37/0.56 um, 5                  ``offset``
+TECH_CROSSING     ``Y = !(A & B)``, 0.3/0.45 um, strips at    ``offset``, ``inputs_first``
+                  the channel, 5
+TECH_BRIDGE       ``Y = !(A | B)``, 0.74/1.12 um, strips at   ``bridge``, ``partial``
+                  the channel, 7
+TECH_PARTIAL      ``X = A``, 0.5/0.74 um, strips at the       ``partial``
+                  channel, 5
+================  ==========================================  =============================================
+
+The test also checks in each drawing that the technique is there: a pad off its gate by the least offset or
+more, a wire across the channel between two pads that move away from it, two GatPoly bridges with Metal1 over
+them, and a column of one contact. All four pass ``drc`` and ``lvs`` in ``signoff run signoff/cases.toml`` in
+every ``make check``.
+
 Limits
 ------
 

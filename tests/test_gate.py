@@ -100,7 +100,7 @@ def test_via_point_count_on_a_bar():
 def test_unwirable_plan_names_the_net():
     plan = json.loads((CASES / "gate_unwirable.json").read_text())
     with pytest.raises(LayoutError, match=r"net \w+"):
-        gate.layout_cell(plan, 14)
+        gate.layout_cell(plan, 14, techniques=())
 
 
 # Narrow strips widen each gate's channel range, and reserving all of it for the poly contacts left Y no way past
@@ -249,12 +249,13 @@ def test_template_without_gate_length_fails(monkeypatch):
 
 
 def test_net_orders_at_their_limit_and_one_past(monkeypatch):
-    # AOI22 at 0.74/0.96 um in its written order wires with its twelfth net order, once its columns start from one contact
+    # AOI22 at 0.74/0.96 um in its written order wires with its twelfth plain net order, once its columns start from one
+    # contact
     entry = NARROW["AOI22"] | {"wn_ref": 0.74, "wp_ref": 0.96}
     plan = planner.plan_cell("AOI22", entry, {}, planner.limits_of(REPO / "build" / "template.json"))
-    reference = gate.layout_cell(plan, 6)
+    reference = gate.layout_cell(plan, 6, techniques=())
     monkeypatch.setattr(gate, "MOST_ORDERS", 12)
-    assert gate.layout_cell(plan, 6) == reference
+    assert gate.layout_cell(plan, 6, techniques=()) == reference
     monkeypatch.setattr(gate, "MOST_ORDERS", 11)
     with pytest.raises(LayoutError, match=r"AOI22: none of the 11 net orders tried wires every net, and the first stopped at net"):
-        gate.layout_cell(plan, 6)
+        gate.layout_cell(plan, 6, techniques=())

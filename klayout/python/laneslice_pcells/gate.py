@@ -267,10 +267,13 @@ def layout_cell(plan, sites, techniques=TECHNIQUES):
     for chosen in ladder:
         # Every column starts with its full strap, or every column from one contact. With partial columns, the
         # rails' columns start from one contact while the others keep their straps, or the reverse.
+        # the techniques' attempts share the net orders of one attempt, since a cell that none of them wires
+        # would otherwise take several times as long to refuse
         modes = (True, False) + (("signals", "rails") if "partial" in chosen else ())
+        most = MOST_ORDERS if not chosen else max(1, MOST_ORDERS // len(modes))
         for full in modes:
             try:
-                router = _route(plan, columns, gates, bridges, pins_x, xs, ys, lanes, rails, width, full, chosen, rules, t)
+                router = _route(plan, columns, gates, bridges, pins_x, xs, ys, lanes, rails, width, full, chosen, most, rules, t)
                 break
             except LayoutError as error:
                 failure = failure or error
@@ -320,7 +323,7 @@ def layout_cell(plan, sites, techniques=TECHNIQUES):
     return width, dict(shapes), labels
 
 
-def _route(plan, columns, gates, bridges, pins_x, xs, ys, lanes, rails, width, full, chosen, rules, t):
+def _route(plan, columns, gates, bridges, pins_x, xs, ys, lanes, rails, width, full, chosen, most, rules, t):
     """A Router with every net of the cell wired with the chosen techniques, trying the net orders in turn; raises
     LayoutError if none works."""
     pitch = t["cell.track_pitch"]
@@ -453,7 +456,7 @@ def _route(plan, columns, gates, bridges, pins_x, xs, ys, lanes, rails, width, f
                                        ((None, list(b) + list(a)) for b in itertools.permutations(inputs) for a in itertools.permutations(plain)))
         orders = (order for pair in itertools.zip_longest(orders, first_inputs) for order in pair if order is not None)
     failure, tried = None, 0
-    for before, after in itertools.islice(orders, MOST_ORDERS):
+    for before, after in itertools.islice(orders, most):
         tried += 1
         trial = Router(xs, ys, rules["M1.b"], half_wire, lanes, poly, rules["Gat.b"])
         trial.metal, trial.added = list(base.metal) + (keep if before is not None else []), list(base.added)
