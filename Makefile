@@ -21,7 +21,7 @@ CORNERS := tt ss
 LIB := $(CORNERS:%=build/views/lib/laneslice_%.lib)
 VERILOG := $(CELLS:%=build/views/verilog/%.v)
 
-.PHONY: all setup rules template plan config cdl gds lef extract char verilog library views cases activity platform block block-gds picture proof datasheets test signoff check clean
+.PHONY: all setup rules template plan config cdl gds lef extract char verilog library views cases coverage activity platform block block-gds picture proof datasheets test signoff check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -174,6 +174,19 @@ cases: build/cases/strips.done
 build/cases/strips.done: $(STRIP_TABLE) klayout/strip_cases.py klayout/python/laneslice_pcells/*.py build/template.json
 	klayout -zz -rd table=$(STRIP_TABLE) -rd out=build/cases -r klayout/strip_cases.py
 	touch $@
+
+# The gate assembly's coverage score: every combination of the coverage list placed through the gate PCell by
+# COVERAGE_JOBS KLayout workers, drc and lvs on what was drawn, and doc/coverage.rst. A score and never a gate, so
+# make check leaves it out. signoff exits 1 when a combination fails, which the score counts; a higher status, or a
+# report that the generator cannot read, stops here.
+COVERAGE_JOBS ?= 2
+COVERAGE_LIST := tests/cases/coverage.toml
+coverage: .venv/done build/template.json build/gds/TAP.gds cells/TAP.cdl lef/TAP.lef lef/laneslice_site.lef
+	rm -rf build/coverage
+	$(PYTHON) -m laneslice.coverage place $(COVERAGE_LIST) build/coverage --jobs $(COVERAGE_JOBS) --command "make coverage COVERAGE_JOBS=$(COVERAGE_JOBS)"
+	signoff run build/coverage/coverage.toml --only drc,lvs --out build/coverage/signoff > build/coverage/signoff.log 2>&1; \
+		status=$$?; tail -n 4 build/coverage/signoff.log; if [ $$status -gt 1 ]; then cat build/coverage/signoff.log; exit 1; fi
+	$(PYTHON) -m laneslice.coverage report $(COVERAGE_LIST) build/coverage doc/coverage.rst
 
 # The activity study's test cells, extracted for ngspice, and the input-order study of the two NAND4 test cells,
 # which writes doc/activity_figures.rst. It takes about half a minute, two ngspice runs at a time, so make check
