@@ -185,7 +185,8 @@ coverage: .venv/done build/template.json build/gds/TAP.gds cells/TAP.cdl lef/TAP
 	rm -rf build/coverage
 	$(PYTHON) -m laneslice.coverage place $(COVERAGE_LIST) build/coverage --jobs $(COVERAGE_JOBS) --command "make coverage COVERAGE_JOBS=$(COVERAGE_JOBS)"
 	signoff run build/coverage/coverage.toml --only drc,lvs --out build/coverage/signoff > build/coverage/signoff.log 2>&1; \
-		status=$$?; tail -n 4 build/coverage/signoff.log; if [ $$status -gt 1 ]; then cat build/coverage/signoff.log; exit 1; fi
+		status=$$?; date +%s.%N > build/coverage/finished; tail -n 4 build/coverage/signoff.log; \
+		if [ $$status -gt 1 ]; then cat build/coverage/signoff.log; exit 1; fi
 	$(PYTHON) -m laneslice.coverage report $(COVERAGE_LIST) build/coverage doc/coverage.rst
 
 # The activity study's test cells, extracted for ngspice, and the input-order study of the two NAND4 test cells,

@@ -135,7 +135,8 @@ def config_text(records, folder):
 
 
 def _items(report, check, path):
-    """{cell: [items]} of one check, an item named CELL or CELL/PART going to CELL, and the check's seconds."""
+    """{cell: [items]} of one check and its seconds. An item named CELL/PART goes to CELL: a cell that fails drc
+    has an item for each rule it breaks (NOR4_NARROW/Cnt.f) and none named after the cell alone."""
     checks = report.get("checks")
     section = checks.get(check) if isinstance(checks, dict) else None
     if not isinstance(section, dict) or not isinstance(section.get("items"), list):
@@ -175,18 +176,20 @@ def verdicts(report_path, records):
             continue
         found[name] = {}
         for check in items:
-            if not any(item["name"] == name for item in items[check].get(name, [])):
+            if not items[check].get(name):
                 raise CoverageError(f"signoff's report {report_path} has no {check} item of {name}")
             found[name][check] = _verdict(items[check][name])
     return found, seconds
 
 
 def _verdict(items):
-    """(clean, the first line of the first failed item's text)."""
+    """(clean, the first line of the first failed item's text, after the rule or part that its name gives)."""
     failed = [item for item in items if item["status"] != "pass"]
     if not failed:
         return True, ""
-    return False, (failed[0]["text"].strip().splitlines() or [failed[0]["status"]])[0]
+    _, _, part = failed[0]["name"].partition("/")
+    text = (failed[0]["text"].strip().splitlines() or [failed[0]["status"]])[0]
+    return False, f"{part}: {text}" if part else text
 
 
 # the document
@@ -276,8 +279,8 @@ def render(combinations, records, judged, seconds, run):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
-def report(list_path, folder, out, now=None):
-    """Reads the records, the run and signoff's report from folder and writes the document to out."""
+def report(list_path, folder, out):
+    """Reads the records, the run, its end and signoff's report from folder and writes the document to out."""
     combinations = read_list(list_path)
     folder = Path(folder)
     records = read_records(folder / "records", combinations)
@@ -289,8 +292,14 @@ def report(list_path, folder, out, now=None):
                 raise TypeError(f"{key} = {run[key]!r}")
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CoverageError(f"the run's record {folder / 'run.json'} cannot be read: {error}") from None
+    try:
+        finished = float((folder / "finished").read_text())
+        if not math.isfinite(finished) or finished < run["started"] + run["placement_seconds"]:
+            raise ValueError(f"{finished} is before the placement ended")
+    except (OSError, ValueError) as error:
+        raise CoverageError(f"the end of the run {folder / 'finished'} cannot be read: {error}") from None
     judged, seconds = verdicts(folder / "signoff" / "report.json", records)
-    run = dict(run, total_seconds=(time.time() if now is None else now) - run["started"])
+    run = dict(run, total_seconds=finished - run["started"])
     Path(out).write_text(render(combinations, records, judged, seconds, run))
     return totals(combinations, records, judged)
 

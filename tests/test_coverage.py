@@ -50,8 +50,10 @@ def run(tmp_path):
         write(tmp_path / "records" / f"{name}.json", each)
     write(tmp_path / "run.json", {"command": "make coverage COVERAGE_JOBS=2", "date": "2026-12-20", "commit": "f6b303d",
                                   "workers": 2, "cores": "2,3", "started": 1000.0, "placement_seconds": 40.0})
+    write(tmp_path / "finished", "1100.0\n")
     write(tmp_path / "signoff" / "report.json", signoff_report(
-        [item("INV_NARROW"), item("INV_KIT"), item("NOR2_NARROW", "fail", "2 violations: M1.b (0.16, 2.3)\nM1.b (0.2, 2.3)")],
+        [item("INV_NARROW"), item("INV_KIT"), item("NOR2_NARROW/M1.b", "fail", "KLayout: 2 of 'Min. Metal1 space = 0.18' at (0.16, 2.3)\n(0.2, 2.3)"),
+         item("NOR2_NARROW/Cnt.f", "fail", "KLayout: 1 of 'Min. Cont on Activ space to GatPoly = 0.11' at (1.0, 4.2)")],
         lvs_items("INV_NARROW") + lvs_items("INV_KIT") + lvs_items("NOR2_NARROW")))
     return tmp_path
 
@@ -86,11 +88,11 @@ def test_coverage_list_holds_every_function_at_three_widths():
 
 def test_drawn_clean_failing_and_not_drawn(run):
     text_out = run / "coverage.rst"
-    counted = coverage.report(SMALL, run, text_out, now=1100.0)
+    counted = coverage.report(SMALL, run, text_out)
     text = text_out.read_text()
     table = rows(text)
     assert table["INV_KIT"] == ["``Y = !A``", "0.74/1.12", "3", "clean", "clean", "0.25"]
-    assert table["NOR2_NARROW"][3:5] == ["fails: ``2 violations: M1.b (0.16, 2.3)``", "clean"]
+    assert table["NOR2_NARROW"][3:5] == ["fails: ``M1.b: KLayout: 2 of 'Min. Metal1 space = 0.18' at (0.16, 2.3)``", "clean"]
     assert table["NOR2_KIT"][2:5] == ["``GATE: the gate assembly draws no cell of 4 to 12 sites``", "not drawn", "not drawn"]
     assert counted == {"drawn": {"NARROW": 2, "KIT": 1, "all": 3}, "drc clean": {"NARROW": 1, "KIT": 1, "all": 2},
                        "lvs clean": {"NARROW": 2, "KIT": 1, "all": 3},
@@ -121,7 +123,14 @@ def test_lvs_item_that_fails_in_either_order(run, first, second):
     write(report_path, report)
     records = coverage.read_records(run / "records", coverage.read_list(SMALL))
     judged, _ = coverage.verdicts(report_path, records)
-    assert judged["INV_KIT"]["lvs"] == (False, "a net differs" if first == "fail" else "A and Y swapped")
+    assert judged["INV_KIT"]["lvs"] == (False, "a net differs" if first == "fail" else "port_order: A and Y swapped")
+
+
+def test_rule_items_of_one_cell_name_the_first_failure(run):
+    records = coverage.read_records(run / "records", coverage.read_list(SMALL))
+    judged, _ = coverage.verdicts(run / "signoff" / "report.json", records)
+    assert judged["NOR2_NARROW"]["drc"] == (False, "M1.b: KLayout: 2 of 'Min. Metal1 space = 0.18' at (0.16, 2.3)")
+    assert judged["NOR2_NARROW"]["lvs"] == (True, "")
 
 
 def test_error_status_is_no_pass(run):
@@ -140,12 +149,13 @@ def test_missing_report_stops(run):
     assert not (run / "coverage.rst").exists()
 
 
-def test_report_lacking_a_combination_stops(run):
+@pytest.mark.parametrize("check, name", [("lvs", "INV_KIT"), ("drc", "NOR2_NARROW")])
+def test_report_lacking_a_combination_stops(run, check, name):
     report_path = run / "signoff" / "report.json"
     report = json.loads(report_path.read_text())
-    report["checks"]["lvs"]["items"] = [each for each in report["checks"]["lvs"]["items"] if each["name"] != "INV_KIT"]
+    report["checks"][check]["items"] = [each for each in report["checks"][check]["items"] if each["name"].split("/")[0] != name]
     write(report_path, report)
-    with pytest.raises(CoverageError, match="no lvs item of INV_KIT"):
+    with pytest.raises(CoverageError, match=f"no {check} item of {name}"):
         coverage.report(SMALL, run, run / "coverage.rst")
 
 
@@ -209,6 +219,16 @@ def test_error_line_with_a_second_line_stops(run):
     each["error"] = "first\nsecond"
     write(path, each)
     with pytest.raises(CoverageError, match="first line of the error"):
+        coverage.report(SMALL, run, run / "coverage.rst")
+
+
+@pytest.mark.parametrize("text", [None, "soon", "1020.0"])
+def test_end_of_run_missing_or_before_the_placement_stops(run, text):
+    if text is None:
+        (run / "finished").unlink()
+    else:
+        write(run / "finished", text)
+    with pytest.raises(CoverageError, match="end of the run"):
         coverage.report(SMALL, run, run / "coverage.rst")
 
 

@@ -87,14 +87,14 @@ The build needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), GNU ma
 | tool | called by |
 |---|---|
 | `/usr/bin/python3` | the `.venv` (with Debian's `python3-venv`), the cell table's reader in the Makefile, and the Python that `klayout -zz` embeds |
-| `klayout` | `make gds`, `make cases`, `make picture`, the PCell and tap tests, and the block flow's GDS merge |
-| `magic` | `make lef`, `make cases` and the LEF tests |
+| `klayout` | `make gds`, `make cases`, `make coverage`, `make picture`, the PCell and tap tests, and the block flow's GDS merge |
+| `magic` | `make lef`, `make cases`, `make coverage` and the LEF tests |
 | `ngspice` | `make char`, the characteriser and tap tests |
 | `yosys` | `make proof`, the proof tests, and the block flow's netlist step |
 | `openroad` | `make block` and the tests of the routed block and the flow scripts |
 | OpenROAD-flow-scripts in `FLOW_HOME` (default `/opt/orfs/flow`), with its `ihp-sg13g2` platform | `make platform`, `make block` and `make block-gds` |
 | `iverilog` | the tests of the Verilog views |
-| `signoff` | `make extract` and the sign-off runs of `make check` |
+| `signoff` | `make extract`, `make coverage` and the sign-off runs of `make check` |
 
 `signoff` is the sign-off command of this workplace. Only a `signoff run` whose last line is `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
@@ -125,6 +125,7 @@ On a fresh machine, two commands:
 | `make picture` | `doc/comparator.png`, the routed block rendered by KLayout |
 | `make datasheets` | `doc/datasheets/CELL.rst` and `CELL.png` of each logic cell beside its kit cell, from `signoff sim` of the bench `kit_compare` over a sweep of loads at tt and ss, led by a summary of every arc's delay and its margin against the kit cell, with input capacitance and leakage from the committed Liberty and the kit's at the same corners, the Elmore estimate of every arc (`laneslice/elmore.py`) and the design note's table of estimates `doc/elmore_estimates.rst` (not part of `make check`) |
 | `make cases` | the test cells of the gate assembly (`tests/cases/cells_cases.toml`) into `build/cases/`, which `signoff run signoff/cases.toml --only drc,lvs` judges in `make check` |
+| `make coverage` | `doc/coverage.rst`: the gate assembly's coverage score, every combination of `tests/cases/coverage.toml` placed through the `gate` PCell and judged by drc and lvs (not part of `make check`) |
 | `make activity` | `doc/activity_figures.rst`: the activity model against ngspice on a NAND2 test cell, and the two input orders of a NAND4 test cell under random inputs (the design note "Activity and input order"; not part of `make check`) |
 
 Rules come from PDKMaster (`c4m-pdk-ihpsg13g2`), with a fallback for each rule to the kit's KLayout rule
@@ -135,10 +136,10 @@ the build stops on a value that breaks one.
 
 | path | holds |
 |---|---|
-| `laneslice/` | rules, template, cell table, the planner (`logic`, `networks`, `euler`, `plan`), CDL and site writers, the Elmore estimate, the activity model and its study (`elmore`, `activity`, `activity_study`) and the datasheet generator |
+| `laneslice/` | rules, template, cell table, the planner (`logic`, `networks`, `euler`, `plan`), CDL and site writers, the Elmore estimate, the activity model and its study (`elmore`, `activity`, `activity_study`), the datasheet generator and the gate assembly's coverage score (`coverage`) |
 | `laneslice/char/` | the characteriser, the Liberty and Verilog writers and a Liberty comparison |
 | `klayout/python/laneslice_pcells/`, `klayout/pymacros/` | the PCell library `laneslice` (`mos_strip`, `tap`, `gate`), the gate assembly and its router, and the autorun macro |
-| `klayout/assemble.py`, `klayout/picture.py` | draws each cell of the table and writes it flat; renders a GDS to a picture |
+| `klayout/assemble.py`, `klayout/picture.py`, `klayout/coverage.py` | draws each cell of the table and writes it flat; renders a GDS to a picture; places the combinations of the coverage list through the `gate` PCell |
 | `magic/lef.tcl`, `laneslice/lefbody.py` | writes a LEF abstract from a cell's GDS; adds the body pins of a logic cell or FILL |
 | `rtl/`, `flow/comparator/`, `flow/platform/` | the comparator's RTL, its structural netlist and ORFS design, and the files of our ORFS platform |
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed views, refreshed by `make views` |
@@ -209,3 +210,16 @@ fit at one finger each.
 A chain is the list of operands of one AND or OR. The planner tries every order of every chain, n! orders for a
 chain of n operands, multiplied over the chains, and stops above 720. One chain can therefore have at most 6
 operands, and fewer beside other chains (`Y = !((A | B | C | D | E) & F & G)` takes 5! times 3!, exactly 720).
+
+### Coverage score
+
+`make coverage` measures how much of what a user would place the gate assembly can draw. It places 27 functions
+(every logic cell of the specification, the next release's among them, and small functions such as AO21 and the
+lecture's first worked example) at three reference widths, half the kit's, the kit's (0.74/1.12 um) and twice the
+kit's, through `laneslice_pcells.place` with string parameters. Each drawn cell gets its CDL from the plan that the
+PCell drew and its LEF from Magic, and `signoff run build/coverage/coverage.toml --only drc,lvs` judges every drawn
+cell beside TAP. The design note "Gate assembly coverage" gives, for each of the 81 combinations, the sites or the
+first line of the error, drc, lvs and the seconds of its placement, with the totals and the run that made them.
+The placements run in `COVERAGE_JOBS` KLayout workers (2 unless set), each with its own folder under
+`build/coverage/run/`. The score is no gate: `make check` leaves it out, and every combination that is not drawn or
+not clean is a listed miss under `plan:gate:wiring` in `signoff/pending`.
