@@ -29,3 +29,21 @@ def test_budgets_follow_the_pitch(pitch, most, crossing):
 
 def test_no_pitch_gives_no_pitch_budgets():
     assert "offset_most" not in budgets() and "crossing" not in budgets()
+
+
+@pytest.mark.parametrize("rise, fits", [(0.48, True), (0.475, False), (0.63, True)])
+def test_facing_pads_on_two_rows(rise, fits):
+    """Two pads that move toward each other by the least offset keep Gat.b only on rows a row pitch apart."""
+    from laneslice_pcells.geometry import snap, tech
+    from laneslice_pcells.router import Router
+
+    rules, _ = tech()
+    pad = rules["Cnt.a"] / 2 + rules["Cnt.d"]
+    least, pitch = budgets()["offset_least"], 0.51
+    assert budgets()["row"] == pytest.approx(0.48)
+
+    def box(x, y):
+        return snap(x - pad), snap(y - pad), snap(x + pad), snap(y + pad)
+
+    router = Router([0.0], [0.0], rules["M1.b"], 0.08, poly=[(box(least, 0.0), "A")], poly_space=rules["Gat.b"])
+    assert router.fits("B", [("GatPoly", box(pitch - least, rise))]) is fits
