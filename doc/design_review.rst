@@ -239,9 +239,14 @@ and the part is listed in ``signoff/pending``.
      - high
      - ``kit_compare.wins`` sums over every logic cell with a kit cell, so once NAND3 and NOR3 are benched a
        central cell could lose while ``wins`` stays at 3.
-     - The table marks the central cells, and ``wins`` counts only those.
-     - Not built yet. The kit comparison's tests will carry it once NAND3 and NOR3 are benched
-       (``plan:cell:NAND3`` and ``plan:cell:NOR3`` in ``signoff/pending``).
+     - The cell table marks INV_X1, NAND4, AOI22 and OAI21 with ``central = true``, which ``laneslice/table.py``
+       refuses unless it is true or false, and ``wins`` counts only those. Every benched cell still prints its
+       ``CELL_win``, and the post script stops on a table that marks no cell central or marks one that the bench
+       does not compare with a kit cell.
+     - ``tests/test_kit_compare.py``: ``test_wins_counts_the_central_cells_alone`` (a winning non-central cell
+       leaves ``wins`` unchanged and a losing central cell lowers it, with the non-central cell first and last in
+       the table) and ``test_central_cell_unbenched_garbled_or_missing_fails``; ``tests/test_table.py``:
+       ``test_garbled_central_fails`` and ``test_central_cells_of_the_library``.
    * - R24
      - high
      - The AOI21 pin-swap fault cannot be built as the fault table said, since signoff reads the committed CDL,

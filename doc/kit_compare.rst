@@ -4,8 +4,10 @@ Kit comparison bench
 The bench ``kit_compare`` sets each logic cell beside the kit cell of the same function (INV_X1 and
 ``sg13g2_inv_1``, NAND4 and ``sg13g2_nand4_1``, AOI22 and ``sg13g2_a22oi_1``, OAI21 and ``sg13g2_o21ai_1``) and
 measures the worst-arc delay and the peak supply current of both. The specification's row ``peak_idd_wins`` counts
-the cells that draw a lower peak current than their kit cell with a worst-arc delay no larger than the kit cell's,
-at each corner on its own.
+the central cells that draw a lower peak current than their kit cell with a worst-arc delay no larger than the kit
+cell's, at each corner on its own. The central cells are those marked ``central = true`` in the cell table. Every
+benched cell gets its own win figure, which the specification's stretch rows print, and only those of the central
+cells add to the count.
 
 How it runs
 -----------
@@ -50,6 +52,7 @@ figure                             meaning
 ``X_PIN_rise_delay_ps`` etc.       delay, peak and charge of one input's arc by output edge, worst over
                                    side states
 ``CELL_win``, ``wins``             1 where our cell wins against its kit cell, and the count of wins
+                                   among the central cells
 =================================  ===================================================================
 
 The win is judged on the figures as printed (six digits). On the schematic, INV_X1 and ``sg13g2_inv_1`` hold

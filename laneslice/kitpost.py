@@ -2,7 +2,8 @@
 
 The runs are matched against the arcs that the cell table's functions give, so a cell, a kit cell or an arc that
 the bench did not run stops the script, as does an output that never reaches its new rail. Each figure is the worst
-over side states, and each cell's figure the worst over its arcs.
+over side states, and each cell's figure the worst over its arcs. Every benched cell gets its CELL_win, and wins
+counts those of the cells that the table marks central.
 
 python -m laneslice.kitpost [--table FILE] [FOLDER]    FOLDER defaults to $SIGNOFF_DIR, the run's folder
 """
@@ -117,8 +118,21 @@ def cell_figures(name, items, ours):
     return found, notes
 
 
-def figures(results, cells):
-    """(lines of 'name = number', lines naming the worst arcs) from {(cell, run): Edge}."""
+def central_cells(table, cells):
+    """Names of the table's central cells, each of which the bench must compare with its kit cell."""
+    benched = {cell for cell, _, _ in cells}
+    marked = [name for name, entry in table.items() if cell_table.central(entry)]
+    if not marked:
+        raise KitPostError("the cell table marks no cell central = true, so wins would count nothing")
+    for name in marked:
+        if name not in benched:
+            raise KitPostError(f"{name} is marked central, and the bench compares it with no kit cell")
+    return set(marked)
+
+
+def figures(results, cells, central):
+    """(lines of 'name = number', lines naming the worst arcs) from {(cell, run): Edge}; wins counts the central
+    cells alone."""
     lines, notes, wins = [], [], 0
     for cell, kit, _ in cells:
         found = {}
@@ -132,7 +146,8 @@ def figures(results, cells):
         # lose on rounding noise.
         win = int(printed(found[f"{cell}_peak_ua"]) < printed(found[f"{kit}_peak_ua"])
                   and printed(found[f"{cell}_delay_ps"]) <= printed(found[f"{kit}_delay_ps"]))
-        wins += win
+        if cell in central:
+            wins += win
         lines.append(f"{cell}_win = {win}")
     lines.append(f"wins = {wins}")
     return lines, notes
@@ -185,8 +200,10 @@ def main(argv=None):
             vdd = float(os.environ["SIGNOFF_VDD"])
         except (KeyError, ValueError):
             raise KitPostError(f"SIGNOFF_VDD is {os.environ.get('SIGNOFF_VDD')!r}, not the corner's supply in volts") from None
-        cells = [(cell, kit, function) for cell, kit, function, _ in logic_cells(cell_table.read(args.table))]
-        lines, notes = figures(collect(args.folder, cells, vdd), cells)
+        table = cell_table.read(args.table)
+        cells = [(cell, kit, function) for cell, kit, function, _ in logic_cells(table)]
+        central = central_cells(table, cells)
+        lines, notes = figures(collect(args.folder, cells, vdd), cells, central)
         (Path(args.folder) / ARCS).write_text("\n".join(notes) + "\n")
     except (KitPostError, KitBenchError, cell_table.TableError, OSError) as error:
         print(f"kitpost: {error}", file=sys.stderr)

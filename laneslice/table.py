@@ -48,12 +48,20 @@ def read(path=CELLS):
             raise TableError(f"cell table {path}: cell {name} has sites = {sites!r}, which is no whole number of sites")
         if sites is None and not function.strip():
             raise TableError(f"cell table {path}: cell {name} has a fixed netlist and no sites; give its width as sites = N")
+        marked = entry.get("central", False)
+        if not isinstance(marked, bool):
+            raise TableError(f"cell table {path}: cell {name} has central = {marked!r}, which is neither true nor false")
     return table
 
 
 def fixed(entry):
     """Whether the cell has a fixed netlist rather than one planned from its function."""
     return not entry.get("function", "").strip() and "class" in entry
+
+
+def central(entry):
+    """Whether the cell is one of the central cells that the kit comparison's wins count."""
+    return entry.get("central", False) is True
 
 
 def lef_pins(entry):

@@ -84,12 +84,12 @@ def shape_of(name, run):
     return {"delay": 100e-12, "peak": 200e-6, "vnw": 0.0, "from": 0.0, "to": 1.0}
 
 
-def write_folder(folder, shape=shape_of, drop=lambda line: False, end=END):
+def write_folder(folder, shape=shape_of, drop=lambda line: False, end=END, cells=CELLS):
     """A run folder as the deck leaves it, with a waveform file for every run."""
     folder.mkdir(exist_ok=True)
     lines = [f"kit_compare: runs end at {end:.4E} s"]
     time = np.linspace(0, end, int(round(end / 2e-12)) + 1)
-    plan = kitbench.runs(CELLS)
+    plan = kitbench.runs(cells)
     for run in plan:
         lines.append(f"kit_compare: run {run.number} {run.cell} {run.kit} {run.describe()}")
         columns = {f"v({kitbench.node(run.cell, run.pin)})": ramp(time, START, RAMP, run.level * VDD, (1 - run.level) * VDD)}
@@ -115,12 +115,12 @@ def write_folder(folder, shape=shape_of, drop=lambda line: False, end=END):
 def post(capsys, monkeypatch):
     """Runs the post script on a folder: (exit code, {figure: value}, stderr)."""
 
-    def run(folder, vdd="1.2"):
+    def run(folder, vdd="1.2", table=None):
         if vdd is None:
             monkeypatch.delenv("SIGNOFF_VDD", raising=False)
         else:
             monkeypatch.setenv("SIGNOFF_VDD", vdd)
-        code = kitpost.main([str(folder)])
+        code = kitpost.main([*(["--table", str(table)] if table else []), str(folder)])
         out, err = capsys.readouterr()
         return code, {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", out)}, err
 
@@ -199,6 +199,59 @@ def test_win_needs_a_lower_peak_and_no_larger_delay(tmp_path, post, ours, theirs
     assert figures["OAI21_win"] == win
     assert figures["wins"] == win
     assert figures["INV_X1_win"] == figures["NAND4_win"] == figures["AOI22_win"] == 0
+
+
+# wins counts the central cells alone: two central cells and one that is not, with the latter first or last
+CENTRAL = ['[INV_X1]\nfunction = "Y = !A"\nkit_cell = "sg13g2_inv_1"\ncentral = true\npins = { A = "input", Y = "output" }\n',
+           '[NAND4]\nfunction = "Y = !(A & B & C & D)"\nkit_cell = "sg13g2_nand4_1"\ncentral = true\n'
+           'pins = { A = "input", B = "input", C = "input", D = "input", Y = "output" }\n']
+OTHER = '[NAND2]\nfunction = "Y = !(A & B)"\nkit_cell = "sg13g2_nand2_1"\npins = { A = "input", B = "input", Y = "output" }\n'
+
+
+def central_table(tmp_path, other_first, other=OTHER):
+    path = tmp_path / "cells.toml"
+    path.write_text("\n".join([other, *CENTRAL] if other_first else [*CENTRAL, other]))
+    return path
+
+
+def benched(path):
+    return [(cell, kit, function) for cell, kit, function, _ in kitbench.logic_cells(cell_table.read(path))]
+
+
+@pytest.mark.parametrize("other_first", [True, False])
+@pytest.mark.parametrize("winners, wins", [
+    ({"INV_X1", "NAND4"}, 2),
+    ({"INV_X1", "NAND4", "NAND2"}, 2),
+    ({"NAND4", "NAND2"}, 1),
+    ({"INV_X1", "NAND2"}, 1),
+    ({"NAND2"}, 0),
+])
+def test_wins_counts_the_central_cells_alone(tmp_path, post, other_first, winners, wins):
+    path = central_table(tmp_path, other_first)
+
+    def shape(name, run):
+        return {"peak": 190e-6} if name in winners else {}
+
+    code, figures, err = post(write_folder(tmp_path / "run", shape, cells=benched(path)), table=path)
+    assert code == 0, err
+    for cell in ("INV_X1", "NAND4", "NAND2"):
+        assert figures[f"{cell}_win"] == (cell in winners)
+    assert figures["wins"] == wins
+
+
+@pytest.mark.parametrize("other, says", [
+    (OTHER.replace('"sg13g2_nand2_1"', '""') + "central = true\n", "NAND2 is marked central, and the bench compares it with no kit cell"),
+    (OTHER + 'central = "yes"\n', "NAND2 has central = 'yes', which is neither true nor false"),
+    (OTHER + "central = 1\n", "NAND2 has central = 1, which is neither true nor false"),
+    ("\n".join(CENTRAL).replace("central = true\n", "") + OTHER, "marks no cell central = true"),
+])
+def test_central_cell_unbenched_garbled_or_missing_fails(tmp_path, post, other, says):
+    folder = write_folder(tmp_path / "run", cells=benched(central_table(tmp_path, True)))
+    path = tmp_path / "garbled.toml"
+    path.write_text(other if "marks no cell" in says else "\n".join([other, *CENTRAL]))
+    code, figures, err = post(folder, table=path)
+    assert code == 1 and not figures
+    assert says in err, err
 
 
 def damaged(tmp_path, number, change):

@@ -63,6 +63,27 @@ def test_garbled_or_missing_sites_fail(tmp_path, text, words):
     assert run.returncode == 1 and words in run.stderr, run.stderr
 
 
+@pytest.mark.parametrize("value, words", [
+    ('"yes"', "central = 'yes', which is neither true nor false"),
+    ("1", "central = 1, which is neither true nor false"),
+    ("0", "central = 0, which is neither true nor false"),
+])
+def test_garbled_central_fails(tmp_path, value, words):
+    path = tmp_path / "cells.toml"
+    path.write_text(LOGIC + f"central = {value}\n")
+    run = table("--table", path, "cells")
+    assert run.returncode == 1 and words in run.stderr, run.stderr
+
+
+def test_central_cells_of_the_library():
+    from laneslice import table as cell_table
+
+    library = cell_table.read()
+    assert [name for name, entry in library.items() if cell_table.central(entry)] == ["INV_X1", "NAND4", "AOI22", "OAI21"]
+    path = REPO / "tests" / "cases" / "cells_fixed.toml"
+    assert not any(cell_table.central(entry) for entry in cell_table.read(path).values())
+
+
 def test_sites_may_be_left_to_the_gate_assembly(tmp_path):
     path = tmp_path / "cells.toml"
     path.write_text(LOGIC + FIXED_CELL + "sites = 1\n")
