@@ -9,6 +9,9 @@ low, so it follows the width of the conducting PMOS. The worst delay follows tha
 The cells were first sized for speed, so most of the study trades delay slack for peak current, and where there is
 no slack (AOI22 and INV_X1) it takes capacitance off Y.
 
+NAND3 and NOR3 of the second wave were sized later to the same goal, which the specification prints for them as
+stretch rows that gate nothing. Their study is given after the central cells.
+
 Every figure below comes from ``signoff sim signoff/laneslice.toml kit_compare --corner tt`` and ``--corner ss``,
 once with ``--schematic`` (the committed CDL) and once on the extracted netlists, in the clone of the study on
 2026-12-20. Delays are in ps and peaks in uA. The kit cells' figures moved by less than 0.01 between runs, because
@@ -155,3 +158,61 @@ final cell), and so is the gate. That takes INV_X1 below the kit's delay (x1), a
 cell as x2) the falling edge at ss is 156.3 ps, 2.9 ps short of the rising one. A shorter strap on Y, one contact
 on each output column, was not taken: the extraction gives no wire or contact resistance, so it would show the
 strap's capacitance saved and not the resistance added.
+
+Second wave
+-----------
+
+NAND3 and NOR3 must stay within 1.4 times the area of their kit cells (9.072 um2), which allows 5 sites
+(12.096 um2). In 5 sites the gate assembly wires NAND3 for an NMOS of up to 1.35 um (``wn_ref`` 0.45) and NOR3 for a
+PMOS of up to 1.8 um (``wp_ref`` 0.6), each unfolded. A folded stack needs 8 or 9 sites, so the study kept to
+those widths and below. Both kit cells keep their three-stack at the width of a single device (0.74 um NMOS in
+``sg13g2_nand3_1``, 1.12 um PMOS in ``sg13g2_nor3_1``), so at the widest stacks that fit our cells are far faster and
+have delay to trade for peak current.
+
+Every run below is ``signoff sim signoff/laneslice.toml kit_compare --corner tt,ss -j 2`` on the extracted netlists
+and then the same with ``--schematic``, pinned to two cores, in the clone of the second wave on 2026-12-20. The time
+given is the start of the extracted run, and the schematic run followed within 4 minutes. The kit cells' figures
+did not change between runs. Runs w0 to w3 used the working tree with the plans, CDL and layouts of both cells
+built, but without their Liberty.
+
+=====  =====  ===========================================================================================
+run    UTC    clone
+=====  =====  ===========================================================================================
+w0     18:44  NAND3 at 1.35/1.115 um and NOR3 at 0.66/1.8 um (NMOS/PMOS of one device), the widest stacks
+              that 5 sites hold
+w1     18:51  NAND3 at 0.9/0.78 um, NOR3 at 0.4/1.125 um
+w2     18:57  NAND3 at 0.81/0.68 um, NOR3 at 0.3/1.095 um
+w3     19:02  NAND3 at 0.81/0.64 um, NOR3 at 0.25/1.095 um
+w4     19:14  NAND3 at 0.81/0.64 um with every view built (``make views``), before NOR3 was in the table
+=====  =====  ===========================================================================================
+
+NAND3
+-----
+
+=====  =====  =====  =========  ============  ============  ============  ============
+run    NMOS   PMOS   netlist    delay tt      peak tt       delay ss      peak ss
+=====  =====  =====  =========  ============  ============  ============  ============
+kit    0.74   1.12   schematic  220.7         222.8         347.7         132.8
+kit                  extracted  212.4         218.3         334.9         130.0
+w0     1.35   1.115  schematic  140.1         224.8         209.9         133.4
+w0                   extracted  134.5         219.6         199.4         130.4
+w1     0.9    0.78   schematic  182.8         160.8         283.2         95.0
+w1                   extracted  176.6         158.0         273.9         93.3
+w2     0.81   0.68   schematic  197.1         141.2         307.2         83.1
+w2                   extracted  191.3         138.9         298.8         81.8
+w3     0.81   0.64   schematic  196.4         133.4         306.0         78.4
+w3                   extracted  190.7         131.3         297.7         77.2
+=====  =====  =====  =========  ============  ============  ============  ============
+
+The kit cell's worst arc is C falling through its 0.74 um stack (212.4 ps at tt), while its rising arcs through
+one 1.12 um PMOS take 121 to 126 ps. At the widest stack (w0), NAND3 is 78 ps faster than the kit cell at a 0.6 %
+higher peak, so both networks narrow, first to 0.9/0.78 um (w1) and then to 0.81/0.68 um (w2). There the falling
+arcs were still 14 ps slower than the rising ones at tt (C falling 191.3 ps, C rising 177.3 ps), so w3 narrows the
+PMOS alone to 0.64 um. That lowers the peak by another 5.5 % and leaves C falling 5.5 ps ahead of C rising, and
+since the narrower PMOS takes drain off Y, the falling arc even got 0.6 ps faster. With both edges nearly even, a
+further step would narrow both networks together, and it was not taken.
+
+NAND3 wins from w1 on, at both corners and on both netlists. At 0.81/0.64 um (``wn_ref`` 0.27, ``wp_ref`` 0.64,
+gate order A B C with A nearest Y, as in the kit cell) it is 10.2 % faster and draws 39.9 % less peak current
+than ``sg13g2_nand3_1`` at tt, and 11.1 % and 40.6 % at ss, on the extracted netlists. Run w4 of the cell as built
+gave the figures of w3 to the last printed digit.
