@@ -36,9 +36,15 @@ Each run turns one input over and back with the other inputs in one side
 state, so a single transient gives the rising and the falling output edge at
 one grid point. A window of the ramp plus 1 ns plus 30 ns/pF of load follows
 each input edge, and the output must be within 1 % of its rail at the end of
-the window. A run that does not converge, or an output that never crosses a
-threshold or has not settled, stops the build with the cell, arc, side state,
-input transition and load.
+the window. A run whose output has not crossed a threshold or settled by then
+runs again in a session of its own with the settling time (1 ns plus 30 ns/pF)
+doubled, and then quadrupled, with a longest step no longer than in the usual
+window. The PMOS three-stack of NOR3 needs this at ss, where 105 of its runs
+at loads of 52 fF and more settle only in the doubled window. Every other cell
+settles in the usual one, so its tables come from a single session. A run
+that does not converge, or an output that has not settled in the quadrupled
+window, stops the build with the cell, arc, side state, input transition and
+load.
 
 * Delay runs from the input's 50 % point to the output's last 50 % crossing in
   the window, and the transition between the last 20 % and 80 % crossings.
@@ -118,8 +124,11 @@ including crossings just inside and just past each threshold, an output that
 never completes its edge, side states in both orders, and broken ngspice
 output. It also runs a real session on an ideal RC of 10 kohm and 10 fF, whose
 50 % delay must be 0.693 RC within 1 % for a 1 ps ramp, and whose shift under a
-1 ns ramp must match the closed-form ramp response within 1 %. A cell whose
-output never switches must stop the build with its name, arc and grid point.
+1 ns ramp must match the closed-form ramp response within 1 %. Two slower
+RCs check the longer windows: one of 0.3 ns settles in the doubled window, and
+one of 1 ns, which needs 4.6 ns to settle, stops the build after the
+quadrupled one. A cell whose output never switches must stop the build with
+its name, arc and grid point.
 
 Sign-off then simulates the Liberty files again (checks ``liberty``, ``arcs``
 and ``logic``). In the ``make check`` run of 2026-12-19 with signoff 1.6c, on

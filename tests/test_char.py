@@ -37,7 +37,7 @@ def test_delay_just_inside_and_past_the_threshold(rising):
     found = measure.delay(time, volts, 1e-9, int(rising), (0, VDD), 0, 4e-9)
     assert found == pytest.approx(0.5 / 0.501 * 1e-9, rel=1e-6)
     time, volts = edge(0.499, rising)
-    with pytest.raises(MeasureError, match="never"):
+    with pytest.raises(measure.NotSettled, match="never"):
         measure.delay(time, volts, 1e-9, int(rising), (0, VDD), 0, 4e-9)
 
 
@@ -78,10 +78,11 @@ def test_delay_takes_the_last_crossing_of_a_glitch():
 def test_settled_just_inside_and_past():
     time = np.linspace(0, 1e-9, 11)
     measure.settled(time, np.full_like(time, VDD - 0.0119), VDD, 0.012, 1e-9, "out")
-    with pytest.raises(MeasureError, match="not yet within"):
+    with pytest.raises(measure.NotSettled, match="not yet within"):
         measure.settled(time, np.full_like(time, VDD - 0.0121), VDD, 0.012, 1e-9, "out")
-    with pytest.raises(MeasureError, match="before"):
+    with pytest.raises(MeasureError, match="before") as raised:
         measure.settled(time, np.full_like(time, VDD), VDD, 0.012, 2e-9, "out")
+    assert not isinstance(raised.value, measure.NotSettled)
 
 
 @pytest.mark.parametrize("damage", ["nan", "length", "backwards", "short"])
@@ -339,6 +340,79 @@ def test_rc_by_hand_through_ngspice(tmp_path):
     assert step == pytest.approx(0.693 * rc, rel=0.01)
     assert ramped - step == pytest.approx(rc_delay(1e-9, rc) - rc_delay(0, rc), rel=0.01)
     assert found[0]["fall"]["delay"] == pytest.approx(step, rel=0.01)
+
+
+# trials run again with a longer settling time
+
+def test_stretch_lengthens_the_settling_time_alone():
+    (arc,) = Function("Y = A", ["A"]).arcs()
+    slew, load = 0.174e-9, 0.0648e-12
+    settle = tables.window(slew, load) - tables.ramp(slew)
+    for stretch in tables.STRETCHES:
+        assert tables.window(slew, load, stretch) - tables.ramp(slew) == pytest.approx(stretch * settle)
+        trial = tables.trial((0, 0, slew, load), arc, (), slew, load, stretch)
+        assert trial.stretch == stretch and trial.t2 - trial.t1 == pytest.approx(tables.window(slew, load, stretch))
+        assert trial.edges[0][1] - trial.edges[0][0] == pytest.approx(tables.ramp(slew))
+
+
+def test_stretched_trial_keeps_the_longest_time_step():
+    (arc,) = Function("Y = A", ["A"]).arcs()
+    cell = session.Cell("RC", Path("RC.spice"), ["A", "Y", "VDD", "VSS"], ["A"], "Y", {"VDD": VDD, "VSS": 0.0})
+    steps = []
+    for stretch in tables.STRETCHES:
+        trial = tables.trial((0, 0, 0.0186e-9, 0.3e-12), arc, (), 0.0186e-9, 0.3e-12, stretch)
+        (line,) = [line for line in session.control(cell, [trial], "RC", VDD, "tt") if line.startswith("tran ")]
+        steps.append(float(line.split()[-1]))
+    assert steps[0] == pytest.approx(tables.window(0.0186e-9, 0.3e-12) / session.ACCURACY["production"]["steps"], rel=1e-5)
+    assert all(step <= steps[0] * (1 + 1e-5) for step in steps[1:])
+
+
+def slow_round(tmp_path, name, progress):
+    from laneslice.char.__main__ import run_round
+
+    cell = session.Cell(name, CASES / "char_slow_rc.spice", ["A", "Y", "VDD", "VSS"], ["A"], "Y", {})
+    function = Function("Y = A", ["A"])
+    (arc,) = function.arcs()
+    trials = [tables.trial((0, 0, 0.0186e-9, 1e-18), arc, (), 0.0186e-9, 1e-18)]
+    corner = session.Corner("tt", "tt", VDD, 25.0)
+    return run_round(corner, [(cell, function, {})], {name: trials}, tmp_path / "grid", progress.append)
+
+
+def test_unsettled_trial_runs_again_with_twice_the_settling_time(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the PATH")
+    said = []
+    results, _ = slow_round(tmp_path, "RC_300P", said)
+    figures = results["RC_300P"][(0, 0, 0.0186e-9, 1e-18)]
+    assert figures["rise"]["delay"] == pytest.approx(0.693 * 300e-12, rel=0.02)
+    assert any("RC_300P: 1 runs had not settled, and run again with 2 times the settling time" in line for line in said)
+    assert (tmp_path / "grid_x2").is_dir() and not (tmp_path / "grid_x4").exists()
+
+
+def test_trial_unsettled_in_the_longest_window_fails(tmp_path):
+    from laneslice.char.__main__ import CharError
+
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the PATH")
+    said = []
+    with pytest.raises(CharError, match=r"RC_1N at tt, arc A->Y .*not yet within .*, with 4 times the usual settling time"):
+        slow_round(tmp_path, "RC_1N", said)
+    assert (tmp_path / "grid_x4").is_dir()
+
+
+def test_settled_trial_runs_once(tmp_path):
+    from laneslice.char.__main__ import run_round
+
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the PATH")
+    cell = session.Cell("RC", CASES / "char_rc.spice", ["A", "Y", "VDD", "VSS"], ["A"], "Y", {})
+    function = Function("Y = A", ["A"])
+    (arc,) = function.arcs()
+    said = []
+    results, _ = run_round(session.Corner("tt", "tt", VDD, 25.0), [(cell, function, {})],
+                           {"RC": [tables.trial((0, 0, 0.0186e-9, 1e-18), arc, (), 0.0186e-9, 1e-18)]}, tmp_path / "grid", said.append)
+    assert list(results["RC"]) == [(0, 0, 0.0186e-9, 1e-18)]
+    assert not any("had not settled" in line for line in said) and not (tmp_path / "grid_x2").exists()
 
 
 # the command on a cell that never switches and on a missing netlist

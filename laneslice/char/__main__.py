@@ -21,7 +21,7 @@ from pathlib import Path
 from .. import table as cell_table
 from . import liberty, session, tables
 from .arcs import Function, FunctionError, when
-from .measure import MeasureError
+from .measure import MeasureError, NotSettled
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
@@ -152,30 +152,46 @@ def logic_cells(names, table, netlists, bias, default_bias):
 
 
 def run_round(corner, cells, plans, folder, progress, accuracy="production"):
-    """{cell: {trial key: figures}} and {cell: [(state, watts)]} of one session."""
+    """{cell: {trial key: figures}} and {cell: [(state, watts)]} of one session.
+
+    Trials whose output has not crossed its thresholds or settled by the end of a window run again in a session of
+    their own with a longer settling time (tables.STRETCHES), and fail only where the longest is not enough either.
+    """
     cells = [(dataclasses.replace(cell, fixed=port_levels(cell.ports, cell.inputs + [cell.output], bias, corner.vdd)), function)
              for cell, function, bias in cells]
-    log = session.run(folder, corner, [cell for cell, _ in cells], plans, KIT, progress, accuracy)
-    results, leaks = {}, {}
-    for cell, function in cells:
-        results[cell.name], leaks[cell.name] = {}, []
-        for at, trial in enumerate(plans[cell.name]):
-            where = f"{cell.name} at {corner.name}"
-            if isinstance(trial, session.Trial):
-                arc_index, side_index, slew, load = trial.key
-                try:
-                    wave = session.read_wave(Path(folder) / cell.name / f"{at}.txt", session.probes(cell))
-                    results[cell.name][trial.key] = tables.measure_trial(wave, trial, function, cell, corner.vdd)
-                except MeasureError as error:
+    results, leaks = {cell.name: {} for cell, _ in cells}, {cell.name: [] for cell, _ in cells}
+    for stretch, longer in zip(tables.STRETCHES, [*tables.STRETCHES[1:], None]):
+        where = Path(folder) if stretch == 1 else Path(folder).with_name(f"{Path(folder).name}_x{stretch}")
+        log = session.run(where, corner, [cell for cell, _ in cells if plans.get(cell.name)], plans, KIT, progress, accuracy)
+        again = {}
+        for cell, function in cells:
+            for at, trial in enumerate(plans.get(cell.name, [])):
+                what = f"{cell.name} at {corner.name}"
+                if isinstance(trial, session.Trial):
+                    arc_index, side_index, slew, load = trial.key
                     arc = function.arcs()[arc_index]
-                    raise CharError(f"{where}, arc {arc.name} side state {side_index} ({arc.sides[side_index] or 'none'}), input transition "
-                                    f"{slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF: {error}") from None
-            else:
-                try:
-                    currents = session.read_rest(log, cell, at)
-                except MeasureError as error:
-                    raise CharError(f"{where}, leakage in state {dict(trial.start)}: {error}") from None
-                leaks[cell.name].append((dict(trial.start), tables.leakage(currents, cell, dict(trial.start), corner.vdd)))
+                    named = (f"{what}, arc {arc.name} side state {side_index} ({arc.sides[side_index] or 'none'}), input transition "
+                             f"{slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF")
+                    try:
+                        wave = session.read_wave(where / cell.name / f"{at}.txt", session.probes(cell))
+                        results[cell.name][trial.key] = tables.measure_trial(wave, trial, function, cell, corner.vdd)
+                    except NotSettled as error:
+                        if longer is None:
+                            raise CharError(f"{named}: {error}, with {stretch} times the usual settling time") from None
+                        again.setdefault(cell.name, []).append(tables.trial(trial.key, arc, arc.sides[side_index], slew, load, longer))
+                    except MeasureError as error:
+                        raise CharError(f"{named}: {error}") from None
+                else:
+                    try:
+                        currents = session.read_rest(log, cell, at)
+                    except MeasureError as error:
+                        raise CharError(f"{what}, leakage in state {dict(trial.start)}: {error}") from None
+                    leaks[cell.name].append((dict(trial.start), tables.leakage(currents, cell, dict(trial.start), corner.vdd)))
+        if not again:
+            break
+        for name, trials in again.items():
+            progress(f"char: {corner.name} {name}: {len(trials)} runs had not settled, and run again with {longer} times the settling time")
+        plans = again
     return results, leaks
 
 

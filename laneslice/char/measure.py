@@ -11,6 +11,10 @@ class MeasureError(ValueError):
     pass
 
 
+class NotSettled(MeasureError):
+    """A waveform that has not crossed its threshold, or not reached its level, by the end of its window."""
+
+
 def _samples(time, *waves):
     time = np.asarray(time, float)
     arrays = [np.asarray(wave, float) for wave in waves]
@@ -37,7 +41,7 @@ def crossings(time, volts, level, edge, start=-np.inf, end=np.inf):
 def last_crossing(time, volts, level, edge, start, end, what):
     found = crossings(time, volts, level, edge, start, end)
     if not found:
-        raise MeasureError(f"{what} never {'rises' if edge else 'falls'} through {level:.4g} V between {start * 1e9:.4g} and {end * 1e9:.4g} ns")
+        raise NotSettled(f"{what} never {'rises' if edge else 'falls'} through {level:.4g} V between {start * 1e9:.4g} and {end * 1e9:.4g} ns")
     return found[-1]
 
 
@@ -63,13 +67,13 @@ def transition(time, volts, edge, rails, start, end, lower=0.2, upper=0.8):
 
 
 def settled(time, volts, level, tolerance, end, what):
-    """Raises unless the waveform at end lies within tolerance of level."""
+    """Raises unless the waveform at end lies within tolerance of level; NotSettled where it lies outside."""
     time, (volts,) = _samples(time, volts)
     if end > time[-1] * (1 + 1e-9):
         raise MeasureError(f"{what}: the run ends at {time[-1] * 1e9:.4g} ns, before {end * 1e9:.4g} ns")
     value = float(np.interp(end, time, volts))
     if abs(value - level) > tolerance:
-        raise MeasureError(f"{what} is at {value:.4g} V at {end * 1e9:.4g} ns, not yet within {tolerance:.3g} V of {level:.4g} V")
+        raise NotSettled(f"{what} is at {value:.4g} V at {end * 1e9:.4g} ns, not yet within {tolerance:.3g} V of {level:.4g} V")
 
 
 def charge(time, amperes, start, end, standing=0.0):

@@ -33,6 +33,7 @@ class Trial:
     t2: float
     end: float
     ramp: float
+    stretch: int = 1  # of the settling time; the longest time step stays that of the usual window or shorter
 
     @property
     def edges(self):
@@ -128,7 +129,7 @@ def control(cell, trials, folder, vdd, corner, accuracy="production"):
         lines += [f"alter @v{node(pin)}[pwl] = [ {pwl(levels(trial, pin, vdd))} ]" for pin in cell.inputs]
         if isinstance(trial, Trial):
             settings = ACCURACY[accuracy]
-            longest = min(settings["longest"], (trial.t2 - trial.t1) / settings["steps"])
+            longest = min(settings["longest"], (trial.t2 - trial.t1) / (settings["steps"] * trial.stretch))
             lines += [f"alter cload = {trial.load:.9g}", f"tran {longest / 10:.6g} {trial.end:.12g} 0 {longest:.6g}",
                       f"wrdata {folder}/{at}.txt {watched}"]
         else:

@@ -23,6 +23,9 @@ MOST_ADDED = 3  # per axis
 LOWER, MIDDLE, UPPER = 0.2, 0.5, 0.8
 SETTLE = 0.01  # share of the swing left at the end of a window
 LEAD = 50e-12
+# A trial whose output has not crossed its thresholds or settled runs again with its settling time this many times
+# as long, in turn, because a weak stack at ss (NOR3's PMOS) takes longer than the usual window at large loads.
+STRETCHES = (1, 2, 4)
 
 
 def tolerance(value):
@@ -34,17 +37,17 @@ def ramp(slew):
     return slew / (UPPER - LOWER)
 
 
-def window(slew, load):
-    """Time after each input edge starts: the ramp and a settling time that grows with the load."""
-    return ramp(slew) + 1.0e-9 + 30e-9 / 1e-12 * load
+def window(slew, load, stretch=1):
+    """Time after each input edge starts: the ramp and a settling time that grows with the load, stretch times over."""
+    return ramp(slew) + stretch * (1.0e-9 + 30e-9 / 1e-12 * load)
 
 
-def trial(key, arc, side, slew, load):
+def trial(key, arc, side, slew, load, stretch=1):
     """A trial of arc in one side state at slew (s) and load (F); the input starts low."""
-    length, lead = window(slew, load), LEAD
+    length, lead = window(slew, load, stretch), LEAD
     t1 = lead + ramp(slew) / 2
     t2 = t1 + length
-    return Trial(key, tuple(sorted(dict(side, **{arc.pin: 0}).items())), arc.pin, slew, load, t1, t2, t2 + length, ramp(slew))
+    return Trial(key, tuple(sorted(dict(side, **{arc.pin: 0}).items())), arc.pin, slew, load, t1, t2, t2 + length, ramp(slew), stretch)
 
 
 def midpoints(values):
