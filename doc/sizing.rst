@@ -184,6 +184,7 @@ w1     18:51  NAND3 at 0.9/0.78 um, NOR3 at 0.4/1.125 um
 w2     18:57  NAND3 at 0.81/0.68 um, NOR3 at 0.3/1.095 um
 w3     19:02  NAND3 at 0.81/0.64 um, NOR3 at 0.25/1.095 um
 w4     19:14  NAND3 at 0.81/0.64 um with every view built (``make views``), before NOR3 was in the table
+w5     19:42  NAND3 as in w4 and NOR3 at 0.3/1.095 um, both with every view built
 =====  =====  ===========================================================================================
 
 NAND3
@@ -216,3 +217,40 @@ NAND3 wins from w1 on, at both corners and on both netlists. At 0.81/0.64 um (``
 gate order A B C with A nearest Y, as in the kit cell) it is 10.2 % faster and draws 39.9 % less peak current
 than ``sg13g2_nand3_1`` at tt, and 11.1 % and 40.6 % at ss, on the extracted netlists. Run w4 of the cell as built
 gave the figures of w3 to the last printed digit.
+
+NOR3
+----
+
+=====  =====  =====  =========  ============  ============  ============  ============
+run    NMOS   PMOS   netlist    delay tt      peak tt       delay ss      peak ss
+=====  =====  =====  =========  ============  ============  ============  ============
+kit    0.77   1.12   schematic  304.0         82.9          464.9         50.6
+kit                  extracted  290.7         78.3          446.3         47.4
+w0     0.66   1.8    schematic  216.0         131.3         325.3         80.7
+w0                   extracted  203.4         122.8         308.1         74.5
+w1     0.4    1.125  schematic  290.9         83.2          443.0         50.7
+w1                   extracted  280.3         78.5          429.0         47.6
+w2     0.3    1.095  schematic  293.2         81.0          446.5         49.4
+w2                   extracted  286.1         76.5          438.1         46.4
+w3     0.25   1.095  schematic  291.4         81.0          443.5         49.4
+w3                   extracted  286.5         76.5          438.8         46.3
+=====  =====  =====  =========  ============  ============  ============  ============
+
+The kit cell's worst arc is Y rising as the input of its device at VDD falls (A in ``sg13g2_nor3_1``, 290.7 ps
+at tt), because that device charges both inner nodes of the stack besides Y, and the same arc draws the peak
+current. Our gate order puts C at VDD and A nearest Y, and C's arc is the worst in the same way. At the widest
+stack (w0, 1.8 um PMOS with INV_X1's 0.66 um NMOS), NOR3 is 87 ps faster than the kit cell but draws 57 % more
+peak current. Unlike NAND3, the peak comes from the arc that sets the delay, so both follow the PMOS width nearly
+one for one, and the cell can win only by the capacitance that it keeps off Y.
+
+In w1 the PMOS stack is narrowed to 1.125 um, next to the kit's 1.12 um, and the NMOS to 0.4 um, which the
+falling arcs can afford (160 to 169 ps at tt against 280 ps rising). NOR3 is then 3.6 % faster at a 0.3 % higher
+peak. w2 narrows the PMOS by another 30 nm to 1.095 um and the NMOS to 0.3 um, and wins. A further step to
+0.25 um NMOS (w3) changed the extracted figures by less than 1 ps and 0.1 uA, with the delay slower at both
+corners, so NOR3 keeps the widths of w2.
+
+At 0.3/1.095 um (``wn_ref`` 0.3, ``wp_ref`` 0.365) NOR3 is 1.6 % faster than ``sg13g2_nor3_1`` and draws 2.2 %
+less peak current at tt, and 1.8 % and 2.3 % at ss, on the extracted netlists (3.6 % and 2.3 %, and 4.0 % and
+2.3 %, on the schematic). The win is as thin as AOI22's. Run w5 of the cell as built gave the figures of w2, and
+NAND3's of w4, to the last printed digit. In w5 every logic cell won at both corners, and ``wins`` stayed at 4,
+since it counts only the central cells.
