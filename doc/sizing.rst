@@ -9,6 +9,9 @@ low, so it follows the width of the conducting PMOS. The worst delay follows tha
 The cells were first sized for speed, so most of the study trades delay slack for peak current, and where there is
 no slack (AOI22 and INV_X1) it takes capacitance off Y.
 
+NAND3 and NOR3 of the second wave were sized later to the same goal, which the specification prints for them as
+stretch rows that gate nothing. Their study is given after the central cells.
+
 Every figure below comes from ``signoff sim signoff/laneslice.toml kit_compare --corner tt`` and ``--corner ss``,
 once with ``--schematic`` (the committed CDL) and once on the extracted netlists, in the clone of the study on
 2026-12-20. Delays are in ps and peaks in uA. The kit cells' figures moved by less than 0.01 between runs, because
@@ -155,3 +158,99 @@ final cell), and so is the gate. That takes INV_X1 below the kit's delay (x1), a
 cell as x2) the falling edge at ss is 156.3 ps, 2.9 ps short of the rising one. A shorter strap on Y, one contact
 on each output column, was not taken: the extraction gives no wire or contact resistance, so it would show the
 strap's capacitance saved and not the resistance added.
+
+Second wave
+-----------
+
+NAND3 and NOR3 must stay within 1.4 times the area of their kit cells (9.072 um2), which allows 5 sites
+(12.096 um2). In 5 sites the gate assembly wires NAND3 for an NMOS of up to 1.35 um (``wn_ref`` 0.45) and NOR3 for a
+PMOS of up to 1.8 um (``wp_ref`` 0.6), each unfolded. A folded stack needs 8 or 9 sites, so the study kept to
+those widths and below. Both kit cells keep their three-stack at the width of a single device (0.74 um NMOS in
+``sg13g2_nand3_1``, 1.12 um PMOS in ``sg13g2_nor3_1``), so at the widest stacks that fit our cells are far faster and
+have delay to trade for peak current.
+
+Every run below is ``signoff sim signoff/laneslice.toml kit_compare --corner tt,ss -j 2`` on the extracted netlists
+and then the same with ``--schematic``, pinned to two cores, in the clone of the second wave on 2026-12-20. The time
+given is the start of the extracted run, and the schematic run followed within 4 minutes. The kit cells' figures
+did not change between runs. Runs w0 to w3 used the working tree with the plans, CDL and layouts of both cells
+built, but without their Liberty.
+
+=====  =====  ===========================================================================================
+run    UTC    clone
+=====  =====  ===========================================================================================
+w0     18:44  NAND3 at 1.35/1.115 um and NOR3 at 0.66/1.8 um (NMOS/PMOS of one device), the widest stacks
+              that 5 sites hold
+w1     18:51  NAND3 at 0.9/0.78 um, NOR3 at 0.4/1.125 um
+w2     18:57  NAND3 at 0.81/0.68 um, NOR3 at 0.3/1.095 um
+w3     19:02  NAND3 at 0.81/0.64 um, NOR3 at 0.25/1.095 um
+w4     19:14  NAND3 at 0.81/0.64 um with every view built (``make views``), before NOR3 was in the table
+w5     19:42  NAND3 as in w4 and NOR3 at 0.3/1.095 um, both with every view built
+=====  =====  ===========================================================================================
+
+NAND3
+-----
+
+=====  =====  =====  =========  ============  ============  ============  ============
+run    NMOS   PMOS   netlist    delay tt      peak tt       delay ss      peak ss
+=====  =====  =====  =========  ============  ============  ============  ============
+kit    0.74   1.12   schematic  220.7         222.8         347.7         132.8
+kit                  extracted  212.4         218.3         334.9         130.0
+w0     1.35   1.115  schematic  140.1         224.8         209.9         133.4
+w0                   extracted  134.5         219.6         199.4         130.4
+w1     0.9    0.78   schematic  182.8         160.8         283.2         95.0
+w1                   extracted  176.6         158.0         273.9         93.3
+w2     0.81   0.68   schematic  197.1         141.2         307.2         83.1
+w2                   extracted  191.3         138.9         298.8         81.8
+w3     0.81   0.64   schematic  196.4         133.4         306.0         78.4
+w3                   extracted  190.7         131.3         297.7         77.2
+=====  =====  =====  =========  ============  ============  ============  ============
+
+The kit cell's worst arc is C falling through its 0.74 um stack (212.4 ps at tt), while its rising arcs through
+one 1.12 um PMOS take 121 to 126 ps. At the widest stack (w0), NAND3 is 78 ps faster than the kit cell at a 0.6 %
+higher peak, so both networks narrow, first to 0.9/0.78 um (w1) and then to 0.81/0.68 um (w2). There the falling
+arcs were still 14 ps slower than the rising ones at tt (C falling 191.3 ps, C rising 177.3 ps), so w3 narrows the
+PMOS alone to 0.64 um. That lowers the peak by another 5.5 % and leaves C falling 5.5 ps ahead of C rising, and
+since the narrower PMOS takes drain off Y, the falling arc even got 0.6 ps faster. With both edges nearly even, a
+further step would narrow both networks together, and it was not taken.
+
+NAND3 wins from w1 on, at both corners and on both netlists. At 0.81/0.64 um (``wn_ref`` 0.27, ``wp_ref`` 0.64,
+gate order A B C with A nearest Y, as in the kit cell) it is 10.2 % faster and draws 39.9 % less peak current
+than ``sg13g2_nand3_1`` at tt, and 11.1 % and 40.6 % at ss, on the extracted netlists. Run w4 of the cell as built
+gave the figures of w3 to the last printed digit.
+
+NOR3
+----
+
+=====  =====  =====  =========  ============  ============  ============  ============
+run    NMOS   PMOS   netlist    delay tt      peak tt       delay ss      peak ss
+=====  =====  =====  =========  ============  ============  ============  ============
+kit    0.77   1.12   schematic  304.0         82.9          464.9         50.6
+kit                  extracted  290.7         78.3          446.3         47.4
+w0     0.66   1.8    schematic  216.0         131.3         325.3         80.7
+w0                   extracted  203.4         122.8         308.1         74.5
+w1     0.4    1.125  schematic  290.9         83.2          443.0         50.7
+w1                   extracted  280.3         78.5          429.0         47.6
+w2     0.3    1.095  schematic  293.2         81.0          446.5         49.4
+w2                   extracted  286.1         76.5          438.1         46.4
+w3     0.25   1.095  schematic  291.4         81.0          443.5         49.4
+w3                   extracted  286.5         76.5          438.8         46.3
+=====  =====  =====  =========  ============  ============  ============  ============
+
+The kit cell's worst arc is Y rising as the input of its device at VDD falls (A in ``sg13g2_nor3_1``, 290.7 ps
+at tt), because that device charges both inner nodes of the stack besides Y, and the same arc draws the peak
+current. Our gate order puts C at VDD and A nearest Y, and C's arc is the worst in the same way. At the widest
+stack (w0, 1.8 um PMOS with INV_X1's 0.66 um NMOS), NOR3 is 87 ps faster than the kit cell but draws 57 % more
+peak current. Unlike NAND3, the peak comes from the arc that sets the delay, so both follow the PMOS width nearly
+one for one, and the cell can win only by the capacitance that it keeps off Y.
+
+In w1 the PMOS stack is narrowed to 1.125 um, next to the kit's 1.12 um, and the NMOS to 0.4 um, which the
+falling arcs can afford (160 to 169 ps at tt against 280 ps rising). NOR3 is then 3.6 % faster at a 0.3 % higher
+peak. w2 narrows the PMOS by another 30 nm to 1.095 um and the NMOS to 0.3 um, and wins. A further step to
+0.25 um NMOS (w3) changed the extracted figures by less than 1 ps and 0.1 uA, with the delay slower at both
+corners, so NOR3 keeps the widths of w2.
+
+At 0.3/1.095 um (``wn_ref`` 0.3, ``wp_ref`` 0.365) NOR3 is 1.6 % faster than ``sg13g2_nor3_1`` and draws 2.2 %
+less peak current at tt, and 1.8 % and 2.3 % at ss, on the extracted netlists (3.6 % and 2.3 %, and 4.0 % and
+2.3 %, on the schematic). The win is as thin as AOI22's. Run w5 of the cell as built gave the figures of w2, and
+NAND3's of w4, to the last printed digit. In w5 every logic cell won at both corners, and ``wins`` stayed at 4,
+since it counts only the central cells.
