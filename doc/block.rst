@@ -3,22 +3,25 @@ The comparator block
 
 The comparator (``eq = en & (a == b)`` on two 8-bit words) is the block in which the library's rows, taps, body
 nets and power grid are placed and routed. ``rtl/comparator.v`` is the reference, and
-``flow/comparator/comparator_cells.v`` builds it from the central cells only: an AOI22 with both inputs and their
-complements is each bit's XNOR, a NAND4 over each nibble goes low when the nibble matches, an AOI22 with its pins
-paired is the NOR of the two nibbles, an OAI21 with A1 and A2 tied is the NAND2 with ``en``, and an INV_X1 gives
-``eq``. ``make proof`` shows with Yosys that the netlist equals the RTL. ``make block`` runs
+``flow/comparator/comparator_cells.v`` builds it from every logic cell of the library, because signoff's
+``routed`` check requires the block to use every row cell. An AOI22 with both inputs and their complements is
+each bit's XNOR. A NAND4 over bits 0 to 3 and a NAND3 over bits 4 to 6 go low when those bits match, an INV_X1
+does the same for bit 7, and a NOR3 of the three is the byte match. An OAI21 with A1 and A2 tied is the NAND2 with
+``en``, and an INV_X1 gives ``eq``. ``make proof`` shows with Yosys that the netlist equals the RTL. ``make block`` runs
 OpenROAD-flow-scripts on the netlist in ``build/block``, with the platform that ``make platform`` assembles in
 ``build/platform/laneslice`` from our LEF, Liberty and GDS and the kit's technology files.
 
 =======  =====  ===================================================
 cell     count  use
 =======  =====  ===================================================
-INV_X1   17     input complements and the output
-AOI22    9      bit XNORs and the nibble NOR
-NAND4    2      nibble matches
+INV_X1   18     input complements, bit 7's mismatch and the output
+AOI22    8      bit XNORs
+NAND4    1      match of bits 0 to 3
+NAND3    1      match of bits 4 to 6
+NOR3     1      byte match
 OAI21    1      enable
 TAP      8      two columns of four slices
-FILL     166    every gap, before routing
+FILL     165    every gap, before routing
 =======  =====  ===================================================
 
 Floorplan and rows
@@ -26,8 +29,8 @@ Floorplan and rows
 
 The die is 46.08 um by 30.24 um and the core 36.48 um by 20.16 um (4.80 um to 41.28 um, 5.04 um to 25.20 um),
 so it holds four rows of 76 sites of ``laneslice_site``, alternately flipped so that neighbouring rows share a
-rail. The core area is 735.4 um². The 29 logic cells take 295.1 um², the TAP slices 38.7 um², and OpenROAD
-reports 334 um² and 45 % utilisation for the two together. Global placement runs at a density of 0.60 with
+rail. The core area is 735.4 um². The 30 logic cells take 297.6 um², the TAP slices 38.7 um², and OpenROAD
+reports 336 um² and 46 % utilisation for the two together. Global placement runs at a density of 0.60 with
 timing- and routability-driven placement off, and ``OR_SEED`` is 1.
 
 The structural netlist is the design, so ``dont_touch.tcl`` marks every instance and every signal net
@@ -101,15 +104,18 @@ pins are joined to VNW and VSUB in the database and never to VDD or VSS (see the
 Runs
 ----
 
-All figures here come from the run of ``make check`` on 2026-12-19 whose flow started at 23:29, except the
-stripe positions and the picture. The flow itself took 46 s on 2 cores, from the assembled platform to the merged
-GDS. signoff's ``routed`` check on that block passed: ``lvs`` matched 128 devices, ``drc`` found no violation,
-and the block uses every row cell.
+The floorplan figures, the instance counts and the picture come from the ``make block`` of 2026-12-20 whose flow
+started at 20:29 UTC and took 48 s on 2 cores, the first with NAND3 and NOR3 in the structural netlist (the Yosys
+proof of ``make proof`` passed on it). Its detailed router ended with no violation. signoff's ``routed`` check on
+it passed in the ``signoff run signoff/laneslice.toml`` that followed at 20:30 UTC: ``lvs`` found the circuits to
+match uniquely (netgen counts 147 device instances in each), ``drc`` found no violation, and the block uses every
+row cell.
 
-The stripe positions and the picture come from the ``make block`` of the change to ``stripe.pitch``, on 2026-12-20,
-whose flow started at 03:21 UTC and took 63 s on 2 cores. Its detailed router ended with no violation, its block
-holds the instance counts of the table above, and signoff's ``routed`` check on it passed, with 128 devices matched
-by ``lvs`` and no ``drc`` violation.
+The stripe positions come from the ``make block`` of the change to ``stripe.pitch``, on 2026-12-20, whose flow
+started at 03:21 UTC and took 63 s on 2 cores, on the former netlist of 29 logic cells (17 INV_X1, 9 AOI22,
+2 NAND4 and one OAI21). Its detailed router ended with no violation, and signoff's ``routed`` check on it passed,
+with 128 devices matched by ``lvs`` and no ``drc`` violation. The run of ``make check`` on 2026-12-19, whose flow
+started at 23:29 and took 46 s, had the same netlist and passed the same way.
 
 ``tests/test_block.py`` reads the final database and checks that its logic instances are exactly those of the
 structural netlist and that the TAP columns stand at the same x in every row, LOCKED.
@@ -126,4 +132,5 @@ case that breaks a rule must stop the flow.
 
 .. figure:: comparator.png
 
-   The routed comparator, rendered by ``make picture`` from ``6_final.gds`` of the ``make block`` of 2026-12-20.
+   The routed comparator, rendered by ``make picture`` from ``6_final.gds`` of the ``make block`` of 2026-12-20
+   at 20:29 UTC.

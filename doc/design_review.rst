@@ -75,8 +75,9 @@ and the part is listed in ``signoff/pending``.
        flow connects them to the block's VNW and VSUB before the instances are marked dont_touch (see the note
        on body nets).
      - ``lvs`` on every cell, and a run with a body moved to a rail in the CDL, which failed. signoff's ``routed``
-       check compares every transistor's body in the routed block. The routed block's ``lvs`` matches 128 devices.
-       Run of 2026-12-19 without the body pins: it failed with every body on a rail.
+       check compares every transistor's body in the routed block, whose ``lvs`` passes (see the note on the
+       comparator block for the runs). Run of 2026-12-19 without the body pins: it failed with every body on a
+       rail.
    * - R7
      - medium
      - Flipped rows share rails only in pairs, so a block of three rows has separate VDD and VSS pieces.

@@ -69,7 +69,7 @@ def test_shorted_and_floating_nets_fail_the_check(tmp_path):
     assert_refused(run_proof(shorted), "conflicting drivers")
 
     # a misspelt net is declared implicitly and has no driver
-    floating = edited(tmp_path, ".A2(low_differs)", ".A2(low_differ)")
+    floating = edited(tmp_path, ".A(low_differs)", ".A(low_differ)")
     assert_refused(run_proof(floating), "no driver")
 
 

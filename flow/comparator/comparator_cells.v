@@ -1,7 +1,7 @@
 // 8-bit equality comparator with enable, built from the laneslice cells only.
-// Each bit is compared by an XNOR, an AOI22 fed with both inputs and their complements. A NAND4 over each
-// nibble's XNORs goes low when that nibble matches, and an AOI22 with the pins of each pair tied acts as the
-// NOR of the two nibbles. An OAI21 with A1 and A2 tied is a NAND2 of that match and en, and an INV_X1 gives eq.
+// Each bit is compared by an XNOR, an AOI22 fed with both inputs and their complements. A NAND4 over bits 0 to 3
+// and a NAND3 over bits 4 to 6 go low when those bits match, an INV_X1 does the same for bit 7, and a NOR3 of the
+// three is the byte match. An OAI21 with A1 and A2 tied is a NAND2 of that match and en, and an INV_X1 gives eq.
 module comparator (a, b, en, eq);
   input [7:0] a;
   input [7:0] b;
@@ -13,6 +13,7 @@ module comparator (a, b, en, eq);
   wire [7:0] same;
   wire low_differs;
   wire high_differs;
+  wire top_differs;
   wire match;
   wire eq_n;
 
@@ -44,12 +45,13 @@ module comparator (a, b, en, eq);
   AOI22 xnor6 (.A1(a[6]), .A2(b_n[6]), .B1(a_n[6]), .B2(b[6]), .Y(same[6]));
   AOI22 xnor7 (.A1(a[7]), .A2(b_n[7]), .B1(a_n[7]), .B2(b[7]), .Y(same[7]));
 
-  // nibble matches, active low
+  // partial matches, active low
   NAND4 nand_low (.A(same[0]), .B(same[1]), .C(same[2]), .D(same[3]), .Y(low_differs));
-  NAND4 nand_high (.A(same[4]), .B(same[5]), .C(same[6]), .D(same[7]), .Y(high_differs));
+  NAND3 nand_high (.A(same[4]), .B(same[5]), .C(same[6]), .Y(high_differs));
+  INV_X1 inv_top (.A(same[7]), .Y(top_differs));
 
   // byte match
-  AOI22 nor_match (.A1(low_differs), .A2(low_differs), .B1(high_differs), .B2(high_differs), .Y(match));
+  NOR3 nor_match (.A(low_differs), .B(high_differs), .C(top_differs), .Y(match));
 
   // enable
   OAI21 nand_enable (.A1(match), .A2(match), .B1(en), .Y(eq_n));
