@@ -44,6 +44,71 @@ def test_clearance_at_m1b_and_one_grid_step_below(spacing, side):
         assert (trial.path("A", {(0.0, 0.0)}, {(1.0, 0.0): []}) is not None) is clear, distance
 
 
+@pytest.mark.parametrize("corner, clear", [(0.13, True), (0.125, False)])
+def test_clearance_at_a_corner(spacing, corner, clear):
+    # 0.13 um along x and y is 0.184 um apart and 0.125 um is 0.177 um, around M1.b (0.18 um)
+    space, _ = spacing
+    wire = (0.0, 0.0, 0.16, 0.16)
+    other = (snap(0.16 + corner), snap(0.16 + corner), 1.0, 1.0)
+    trial = Router([0.0], [0.0], space, half())
+    trial.metal.append((other, "B"))
+    assert (router.gap(wire, other) >= space - 1e-9) is clear
+    assert trial.clear(wire, "A") is clear
+    assert trial.clear(wire, "B")
+
+
+def test_clearance_agrees_with_gap_in_every_direction(spacing):
+    # boxes of net B around a wire, each side and corner, from overlapping to well clear, in both orders of the list
+    space, step = spacing
+    wire = (0.0, 0.0, 0.16, 0.5)
+    offsets = [snap(k * step) for k in range(-10, 50)]
+    boxes = []
+    for dx in offsets:
+        for dy in offsets:
+            boxes.append((snap(wire[2] + dx), snap(wire[3] + dy), snap(wire[2] + dx + 0.2), snap(wire[3] + dy + 0.2)))
+            boxes.append((snap(wire[0] - dx - 0.2), snap(wire[1] - dy - 0.2), snap(wire[0] - dx), snap(wire[1] - dy)))
+    for other in boxes:
+        expected = router.gap(wire, other) >= space - 1e-9
+        for metal in ([(other, "B"), ((5.0, 5.0, 5.2, 5.2), "C")], [((5.0, 5.0, 5.2, 5.2), "C"), (other, "B")]):
+            trial = Router([0.0], [0.0], space, half())
+            trial.metal += metal
+            assert trial.clear(wire, "A") is expected, other
+            assert trial.clear(wire, "B") is (router.gap(wire, (5.0, 5.0, 5.2, 5.2)) >= space - 1e-9)
+
+
+def test_clearance_follows_every_change_to_the_metal(spacing):
+    # clear() keeps its own lookup of the metal, which must follow appends, changes in place and a new list
+    space, _ = spacing
+    wire = (0.0, 0.0, 0.16, 0.5)
+    near, far = (0.3, 0.0, 0.5, 0.5), (3.0, 0.0, 3.2, 0.5)
+    trial = Router([0.0], [0.0], space, half())
+    assert trial.clear(wire, "A")
+    trial.metal.append((far, "B"))
+    assert trial.clear(wire, "A")
+    trial.metal.append((near, "B"))
+    assert not trial.clear(wire, "A")
+    trial.metal[1] = (near, "A")
+    assert trial.clear(wire, "A")
+    trial.metal += [(near, "C")]
+    assert not trial.clear(wire, "A")
+    del trial.metal[-1]
+    assert trial.clear(wire, "A")
+    trial.metal = [(far, "B"), (near, "B")]
+    assert not trial.clear(wire, "A")
+    trial.metal.remove((near, "B"))
+    assert trial.clear(wire, "A")
+
+
+@pytest.mark.parametrize("top, clear", [(-0.18, True), (-0.175, False)])
+def test_clearance_from_a_long_box(spacing, top, clear):
+    # a rail from far left to far right of the wire, M1.b below it and one grid step nearer
+    space, _ = spacing
+    trial = Router([0.0], [0.0], space, half())
+    trial.metal.append(((-20.0, -1.0, 20.0, top), "VSS"))
+    assert trial.clear((5.0, 0.0, 5.16, 0.5), "A") is clear
+    assert trial.clear((-7.3, 0.0, -7.14, 0.5), "A") is clear
+
+
 # notches
 
 def test_notch_filled_below_m1b_and_left_at_m1b(spacing):

@@ -43,6 +43,7 @@ def segment(u, v, half):
 
 
 MOST_NOTCHES = 50  # fills of one net
+COLUMN = 0.5  # um, the width of the columns in which clear() looks up the metal
 
 
 class Router:
@@ -55,8 +56,51 @@ class Router:
         self.added = []  # (net, layer, box) of pads, bars and contacts
 
     def clear(self, box, net):
-        """Whether a new box keeps M1.b from every other net."""
-        return all(owner == net or gap(box, other) >= self.space - 1e-9 for other, owner in self.metal)
+        """Whether a new box keeps M1.b from every other net.
+
+        This is gap() written out for the inner loop of path(), over the metal of the columns that the box spans.
+        A box that is M1.b away along x or y alone is clear without the corner distance, which is the same test
+        as gap() >= M1.b, since gap() is never less than either.
+        """
+        columns = self._columns()
+        x1, y1, x2, y2 = box
+        least = self.space - 1e-9
+        for column in range(math.floor(x1 / COLUMN), math.floor(x2 / COLUMN) + 1):
+            for (a1, b1, a2, b2), owner in columns.get(column, ()):
+                if owner == net:
+                    continue
+                dx = x1 - a2
+                if a1 - x2 > dx:
+                    dx = a1 - x2
+                if dx >= least:
+                    continue
+                dy = y1 - b2
+                if b1 - y2 > dy:
+                    dy = b1 - y2
+                if dy >= least:
+                    continue
+                if math.hypot(dx if dx > 0.0 else 0.0, dy if dy > 0.0 else 0.0) < least:
+                    return False
+        return True
+
+    def _columns(self):
+        """{column: [(box, net)]}: the metal in columns COLUMN um wide, each entry in every column that it comes
+        within M1.b of. It is made again whenever self.metal no longer holds the entries that it was made from,
+        and grows with entries appended to them."""
+        metal = self.metal
+        seen, columns = getattr(self, "_indexed", (None, None))
+        if seen is not None and len(metal) == len(seen) and metal == seen:
+            return columns
+        if seen is None or len(metal) < len(seen) or metal[:len(seen)] != seen:
+            seen, columns = [], {}
+        reach = self.space + 1e-6
+        for entry in metal[len(seen):]:
+            (a1, _, a2, _), _ = entry
+            for column in range(math.floor((a1 - reach) / COLUMN), math.floor((a2 + reach) / COLUMN) + 1):
+                columns.setdefault(column, []).append(entry)
+        seen = list(metal)
+        self._indexed = (seen, columns)
+        return columns
 
     def fill(self, net):
         """Fill each gap under M1.b between two facing shapes of a net, so that no notch is left.
