@@ -55,7 +55,9 @@ text does give in numbers (PMOS 3 um against 1.5 um).
 
 Folding comes before the search. Each input gets one finger count for both networks, the larger of its NMOS
 width over ``nmos.finger_max`` (1.56 um) and its PMOS width over ``pmos.finger_max`` (1.92 um), rounded up, and
-each transistor becomes that many parallel edges. An internal net that a strip meets more than once is listed
+each transistor becomes that many parallel edges. A finger takes the 0.005 um grid step nearest to its share of
+the width (2.24 um in three fingers gives 0.745 um each), because the layout can only draw it on the grid and the
+CDL must hold the width that is drawn. An internal net that a strip meets more than once is listed
 in the plan's ``joined``, to be contacted and joined in Metal1.
 
 Gate order

@@ -19,6 +19,7 @@ from .logic import Literal, LogicError, Node
 RAILS = {"pdn": "VSS", "pun": "VDD"}
 SERIES = {"pdn": "and", "pun": "or"}
 INTERNAL = re.compile(r"[np][0-9]+", re.IGNORECASE)  # diffusion nets inside a network
+GRID = 0.005  # um, the layout grid of the kit
 
 
 @dataclasses.dataclass(frozen=True)
@@ -226,6 +227,15 @@ def fingers(tree, sizes, nmos_max, pmos_max):
     return found
 
 
+def finger_width(width, count):
+    """One of count equal fingers of a device, on the layout grid, so that the CDL gives the width that is drawn.
+
+    The nearest grid step is taken (2.24 um in three fingers gives 0.745 um each). A finger never passes its
+    finger limit this way, since the limits lie on the grid.
+    """
+    return round(round(width / (count * GRID)) * GRID, 6)
+
+
 # graphs
 
 def network(tree, kind, arrangement, sizes, folds, output):
@@ -240,7 +250,7 @@ def network(tree, kind, arrangement, sizes, folds, output):
             width = sizes[path][0 if kind == "pdn" else 1]
             for finger in range(folds[node.name]):
                 graph.add_edge(top, bottom, key=(path, finger), gate=node.name, device=path, finger=finger,
-                               width=round(width / folds[node.name], 6))
+                               width=finger_width(width, folds[node.name]))
             return
         order = arrangement.get(path, range(len(node.children)))
         if node.kind == series:

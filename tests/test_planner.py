@@ -390,8 +390,8 @@ def test_folded_nor3():
 
 def test_folded_inv_x4():
     stage = folded("INV_X4", "Y = !A", {"A": "input", "Y": "output"}, 0.74, 1.12)
-    # 4.48 um of PMOS needs three fingers, so the 2.96 um NMOS takes three as well
-    check_folded(stage, {"A": 3}, 0.986667, 1.493333, [], [])
+    # 4.48 um of PMOS needs three fingers, so the 2.96 um NMOS takes three as well, each on its nearest grid step
+    check_folded(stage, {"A": 3}, 0.985, 1.495, [], [])
     assert stage["order"] == ["A", "A", "A"]
 
 
