@@ -12,7 +12,11 @@ Strips and gates
 Each run of the plan becomes an NMOS strip on the bottom edge of the template's NMOS band (``nmos.activ_bottom``)
 and a PMOS strip on the top edge of its PMOS band (``pmos.activ_top``). Both strips take the plan's gate order and
 one gap for each diffusion, the larger of the two strips' least gaps and the contacted gap, so every gate is one
-straight GatPoly rectangle from Gat.c below the NMOS to Gat.c above the PMOS. Runs sit side by side Act.b apart,
+straight GatPoly rectangle from Gat.c below the NMOS to Gat.c above the PMOS. The outer gates of both strips
+also keep the same distance from their end contact columns, the larger of the two strips' least. An end contact
+keeps Cnt.f from a gate at least as tall as the contact pad and Gat.d + Cnt.c from a narrower one, so a folded
+NOR3 at 0.5/0.74 um, with NMOS fingers of 0.25 um and PMOS fingers of 1.11 um, would otherwise have its PMOS gates
+0.03 um off the poly and its last PMOS contact column 0.08 um from the poly. Runs sit side by side Act.b apart,
 and the strips are centred in the cell. A cell whose table entry sets ``strips = "channel"`` has its strips placed
 against the channel instead: the NMOS strip ends Cnt.e and half a contact below the track ``channel.lowest``, and
 the PMOS strip starts at ``pmos.activ_bottom``. Its gates are shorter and its output has a shorter way from strip
@@ -54,6 +58,31 @@ reached, and is never drawn with a short or an open.
 
 Logic cells use GatPoly and Metal1 only. Metal2 and above stay free for the router of the block.
 
+The router checks M1.b for every grid edge that a search looks at, against the Metal1 of the other nets. It looks
+the metal up in columns 0.5 um wide and keeps that lookup while the metal is unchanged, so each check reads only
+the shapes near the edge. ``tests/test_router.py`` compares the check with the plain distance of two boxes on every
+side and corner, and after each kind of change to the metal.
+
+Width
+-----
+
+A logic cell of the table without ``sites``, and every ``gate`` PCell made from a function, is drawn as narrow as
+the builder can wire it. The search starts at the least width that holds the strips. The strips are centred, so
+from one width to the next they move half a site against the pin columns, and a cell two sites wider than another
+is the same cell with one more pin column and more free room on each side. The builder therefore draws the least
+width and the next one, and widens either of them by two sites only while its failure names a pin, which the
+wider cell gives more places. A failure between diffusion columns and gates comes back in the wider cell, whose
+added room lies beside the strips. We checked this on the 27 functions of the coverage list at their three widths
+on 2026-12-20, with this builder and every width from the least up to 16 sites. Every cell that was drawn was
+drawn at the least width or the next, and none of the combinations that failed at both was drawn at a wider one.
+
+A function that the builder cannot wire is refused with the widths that were tried and the failure at the least
+width, where the strips fit. For example, AOI21 at the kit's widths (0.74/1.12 um) is refused with "the gate
+assembly draws no cell at 8, 9 sites, ... at 8 sites, the least that holds its strips, none of the 38 net orders
+tried wires every net, and the first stopped at net n1". The ``gate`` PCell keeps its last result, keyed by its
+parameters and the cell table, template and rules that it read, so ``place()`` and the ``produce()`` that KLayout
+runs for the same variant plan and draw it once.
+
 Limits
 ------
 
@@ -61,13 +90,18 @@ The builder tries at most 60 orders of the nets (``MOST_ORDERS``) and fills at m
 (``MOST_NOTCHES``), and names the limit when it stops there. ``tests/test_router.py`` tests both at the limit and
 one past it.
 
+A function is searched up to 28 sites (``MOST_SITES`` of the PCell library). That is the least width of AOI222 at
+twice the kit's widths (1.48/2.24 um), the widest strips of the coverage list, so that every combination of the
+list is refused for its wiring, if at all, and never for its width. The widest cell of the list that was drawn is
+NOR4 at those widths, in 26 sites.
+
 The builder does not find a wiring for every plan. In a probe of small functions on 2026-12-19, at 2 to 13
 sites, it found none for a two-input NOR at 0.74/0.74 um, for NOR3, NAND3, AOI21 and BUF_X2 at INV_X1's
 reference widths (which fold them), and for ``Y = !((A | B) & (C | D) | E)``, whose plan is kept in
 ``tests/cases/gate_unwirable.json``. In each, the output has a column between two gates that need poly
 contacts, and the output wire may not cross the channel there. They are listed as ``plan:gate:wiring`` in
 ``signoff/pending``. INV_X4 at INV_X1's widths (three fingers) was wired in 5 sites. The cells of the library and
-the three test cells below are wired.
+the test cells below are wired.
 
 Checks
 ------
@@ -76,5 +110,17 @@ Checks
 both strips, that no poly pad touches the Activ, that only GatPoly, Metal1 and the implant and well layers are
 drawn, and that every pin bar holds two Via1 points. Whether the wiring matches the CDL is for ``lvs``. The test
 cells of ``tests/cases/cells_cases.toml`` go through ``signoff run signoff/cases.toml --only drc,lvs`` in every
-``make check``: BREAK1 (``Y = !(A & (B & C | D & E))``, one diffusion break), FOLD2 (a two-stack folded into two
-fingers a device, its inner net joined) and FOLD1 (an inverter in two fingers).
+``make check``.
+
+==============  ==========================================================================================
+test cell       what it holds
+==============  ==========================================================================================
+BREAK1          ``Y = !(A & (B & C | D & E))``, one diffusion break
+FOLD2           a two-stack folded into two fingers a device, its inner net joined
+FOLD1           an inverter in two fingers
+NOR3_CNTF       NOR3 at 0.5/0.74 um in 9 sites, NMOS fingers narrower than the contact pad beside wide PMOS fingers
+NOR4_CNTF       NOR4 at 0.5/0.74 um in 11 sites, the same
+NAND3_GRID      NAND3 at 1.48/2.24 um in 11 sites, 2.24 um of PMOS in three fingers of 0.745 um
+==============  ==========================================================================================
+
+The activity study's cells (ACT_NAND4_OUT, ACT_NAND4_RAIL and ACT_NAND2) are judged with them.

@@ -11,9 +11,9 @@ import pytest
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "klayout" / "python"))
 
-from laneslice import plan as planner  # noqa: E402
+from laneslice import networks, plan as planner  # noqa: E402
 from laneslice_pcells import gate, geometry  # noqa: E402
-from laneslice_pcells.geometry import LayoutError  # noqa: E402
+from laneslice_pcells.geometry import LayoutError, snap  # noqa: E402
 
 CASES = REPO / "tests" / "cases"
 DRAWN = {"Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "pSD", "NWell", "prBoundary"}
@@ -98,9 +98,12 @@ def test_via_point_count_on_a_bar():
 
 
 def test_unwirable_plan_names_the_net():
+    # 14 sites is the least that holds its strips, so the search draws that width alone
     plan = json.loads((CASES / "gate_unwirable.json").read_text())
-    with pytest.raises(LayoutError, match=r"net \w+"):
-        gate.layout_cell(plan, 14)
+    assert gate.least_sites(plan) == 14
+    with pytest.raises(LayoutError, match=r"draws no cell at 14 sites, and 14 sites are the most that are searched; at 14 "
+                                          r"sites, the least that holds its strips, none of the \d+ net orders .* net \w+"):
+        gate.narrowest(plan, 14)
 
 
 # Narrow strips widen each gate's channel range, and reserving all of it for the poly contacts left Y no way past
@@ -258,3 +261,131 @@ def test_net_orders_at_their_limit_and_one_past(monkeypatch):
     monkeypatch.setattr(gate, "MOST_ORDERS", 11)
     with pytest.raises(LayoutError, match=r"AOI22: none of the 11 net orders tried wires every net, and the first stopped at net"):
         gate.layout_cell(plan, 6)
+
+
+# strips that share their gates
+
+def function_plan(function, wn, wp):
+    """The plan of a function with its pins in literal order, as the gate PCell plans it."""
+    _, inputs, _ = networks.stages(function)
+    output = function.split("=")[0].strip()
+    entry = {"function": function, "wn_ref": wn, "wp_ref": wp, "pins": {pin: "input" for pin in inputs} | {output: "output"}}
+    return planner.plan_cell("GATE", entry, {}, planner.limits_of(REPO / "build" / "template.json"))
+
+
+# NOR3 and NOR4 at 0.5/0.74 um fold every input into two fingers, 0.25 um in the NMOS strip, narrower than the
+# contact pad, and 1.11 or 1.48 um in the PMOS strip. The NMOS end contacts sit Gat.d + Cnt.c from their gates
+# and the PMOS ones Cnt.f, so the PMOS gates lay 0.03 um off the poly, which came within Cnt.f of the last PMOS
+# contact column.
+@pytest.mark.parametrize("function", ["Y = !(A | B | C)", "Y = !(A | B | C | D)"])
+def test_strips_share_their_gates(function):
+    rules, template = geometry.tech()
+    plan = function_plan(function, 0.5, 0.74)
+    for nmos, pmos, _ in gate._strips(plan, rules, template["gate.length"], "rails"):
+        assert [x for _, x, _ in nmos["gates"]] == [x for _, x, _ in pmos["gates"]]
+        assert nmos["length"] == pmos["length"]
+        assert min(w for *_, w in nmos["gates"]) < geometry.pad_height(rules) <= min(w for *_, w in pmos["gates"])
+
+
+def test_end_distance_beside_a_gate_at_and_below_the_contact_pad():
+    rules, _ = geometry.tech()
+    pad = geometry.pad_height(rules)
+    below = snap(pad - rules["grid"])
+    assert geometry.end_gaps([pad, below], rules) == (rules["Cnt.f"], snap(rules["Gat.d"] + rules["Cnt.c"]))
+    assert geometry.end_gaps([below, pad], rules) == (snap(rules["Gat.d"] + rules["Cnt.c"]), rules["Cnt.f"])
+
+
+def test_strip_end_below_its_least_or_garbled_is_refused():
+    rules, _ = geometry.tech()
+    least = snap(rules["Gat.d"] + rules["Cnt.c"])
+    arguments = ("nmos", ["A"], ["VSS", "Y"], [0.25], 0.13)
+    plan = geometry.strip_plan(*arguments, ends=[least, least])
+    assert plan["gates"] == geometry.strip_plan(*arguments)["gates"]
+    with pytest.raises(LayoutError, match=f"the last gate is {snap(least - rules['grid'])} um from its end contact column"):
+        geometry.strip_plan(*arguments, ends=[least, snap(least - rules["grid"])])
+    with pytest.raises(LayoutError, match="ends has 1 entries for the two ends of a strip"):
+        geometry.strip_plan(*arguments, ends=[least])
+
+
+# fingers on the grid
+
+def test_finger_width_is_the_nearest_grid_step():
+    # 2.24 um in three fingers is 0.7467 um each and 2.225 um is 0.7417 um
+    assert networks.finger_width(2.24, 3) == 0.745
+    assert networks.finger_width(2.225, 3) == 0.74
+    assert networks.finger_width(1.92, 1) == 1.92
+
+
+def test_nand3_at_twice_the_kits_widths():
+    # the PMOS of 2.24 um takes three fingers, which 0.7467 um each had put 0.0017 um above pmos.activ_top
+    _, template = geometry.tech()
+    plan = function_plan("Y = !(A & B & C)", 1.48, 2.24)
+    devices = [device for run in plan["stages"][0]["pmos"]["runs"] for device in run["devices"]]
+    assert {device["width"] for device in devices} == {0.745}
+    _, shapes, _ = gate.layout_cell(plan, gate.least_sites(plan))
+    assert max(box[3] for box in shapes["Activ"]) == pytest.approx(template["pmos.activ_top"])
+
+
+def test_plan_off_the_grid_is_refused():
+    plan = function_plan("Y = !(A & B & C)", 1.48, 2.24)
+    plan["stages"][0]["pmos"]["runs"][0]["devices"][0]["width"] = 0.746667
+    with pytest.raises(LayoutError, match="a pmos finger of Y is 0.746667 um wide, off the 0.005 um grid"):
+        gate.layout_cell(plan, 11)
+
+
+# the width search
+
+COLUMN = ("none of the 60 net orders tried wires every net, and the first stopped at net n1: no free way from the nmos "
+          "column of n1 at x = {} to the nmos column of n1 at x = 1.38")
+PIN = "none of the 60 net orders tried wires every net, and the first stopped at net A: no free way to the pin of A"
+A_CELL = (2.4, {}, [])
+
+
+def search(monkeypatch, outcomes, most=12):
+    """(widths drawn, result or error) of narrowest() on a plan whose strips fit 5 sites, where layout_cell
+    gives outcomes[sites]: a failure's text, or A_CELL, which stands for a drawn cell."""
+    tried = []
+
+    def draw(plan, sites):
+        tried.append(sites)
+        outcome = outcomes[sites]
+        if isinstance(outcome, str):
+            raise LayoutError(f"{plan['cell']}: {outcome}")
+        return outcome
+
+    monkeypatch.setattr(gate, "least_sites", lambda plan: 5)
+    monkeypatch.setattr(gate, "layout_cell", draw)
+    try:
+        return tried, gate.narrowest({"cell": "GATE"}, most)
+    except LayoutError as error:
+        return tried, str(error)
+
+
+def test_search_stops_where_no_failure_names_a_pin(monkeypatch):
+    tried, message = search(monkeypatch, {5: COLUMN.format(0.36), 6: COLUMN.format(0.6)} | {n: A_CELL for n in range(7, 13)})
+    assert tried == [5, 6]
+    assert message == ("GATE: the gate assembly draws no cell at 5, 6 sites, and none of the failures names a pin, which a "
+                       f"wider cell gives more places; at 5 sites, the least that holds its strips, {COLUMN.format(0.36)}")
+
+
+@pytest.mark.parametrize("outcomes, widths", [
+    ({5: PIN, 6: COLUMN.format(0.6), 7: COLUMN.format(0.84), 8: A_CELL}, [5, 6, 7]),
+    ({5: COLUMN.format(0.36), 6: PIN, 7: A_CELL, 8: COLUMN.format(1.08)}, [5, 6, 8]),
+    ({5: PIN, 6: PIN, 7: PIN, 8: COLUMN.format(1.08), 9: COLUMN.format(1.32), 11: A_CELL}, [5, 6, 7, 8, 9]),
+])
+def test_search_widens_while_a_failure_names_a_pin(monkeypatch, outcomes, widths):
+    tried, message = search(monkeypatch, outcomes)
+    assert tried == widths
+    assert message.endswith(f"at 5 sites, the least that holds its strips, {outcomes[5]}")
+
+
+def test_search_returns_the_first_cell_drawn(monkeypatch):
+    tried, found = search(monkeypatch, {5: COLUMN.format(0.36), 6: A_CELL, 7: A_CELL})
+    assert tried == [5, 6] and found == (6, A_CELL)
+
+
+@pytest.mark.parametrize("most, widths", [(5, [5]), (6, [5, 6]), (9, [5, 6, 7, 8, 9])])
+def test_search_up_to_its_most_sites(monkeypatch, most, widths):
+    tried, message = search(monkeypatch, {n: PIN for n in range(5, 13)}, most)
+    assert tried == widths
+    assert f"draws no cell at {', '.join(map(str, widths))} sites, and {most} sites are the most that are searched" in message

@@ -212,13 +212,14 @@ def test_tap_width_in_range(library, capfd, width):
 # reference widths
 
 @pytest.mark.parametrize("parameters, words", [
-    ({"function": "Y = !A", "wn_ref": "15.605u", "wp_ref": "19.2u"}, ["parameter wn_ref = 15.605 um is above 15.6 um", "10 fingers"]),
-    ({"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "19.205u"}, ["parameter wp_ref = 19.205 um is above 19.2 um", "10 fingers"]),
-    ({"function": FUNCTION, "wp_ref": "1e6"}, ["parameter wp_ref = 1e+06 um is above 19.2 um"]),
-    ({"function": FUNCTION, "wn_ref": "4u", "wp_ref": "4u"},
-     ["parameter wn_ref = 4 um folds the function", "12 fingers", "more than the 12 sites", "wn_ref can be at most 3.9 um"]),
-    ({"function": FUNCTION, "wn_ref": "3.905u", "wp_ref": "1u"}, ["parameter wn_ref = 3.905 um", "at most 3.9 um"]),
-    ({"function": FUNCTION, "wn_ref": "1u", "wp_ref": "9.605u"}, ["parameter wp_ref = 9.605 um", "at most 9.6 um"]),
+    ({"function": "Y = !A", "wn_ref": "39.005u", "wp_ref": "48u"},
+     ["parameter wn_ref = 39.005 um is above 39 um", "gate of 28 sites", "25 fingers"]),
+    ({"function": "Y = !A", "wn_ref": "39u", "wp_ref": "48.005u"}, ["parameter wp_ref = 48.005 um is above 48 um", "25 fingers"]),
+    ({"function": FUNCTION, "wp_ref": "1e6"}, ["parameter wp_ref = 1e+06 um is above 48 um"]),
+    ({"function": FUNCTION, "wn_ref": "10u", "wp_ref": "10u"},
+     ["parameter wn_ref = 10 um folds the function", "26 fingers", "more than the 28 sites", "wn_ref can be at most 9.36 um"]),
+    ({"function": FUNCTION, "wn_ref": "9.365u", "wp_ref": "2u"}, ["parameter wn_ref = 9.365 um", "at most 9.36 um"]),
+    ({"function": FUNCTION, "wn_ref": "1u", "wp_ref": "23.045u"}, ["parameter wp_ref = 23.045 um", "at most 23.04 um"]),
     ({"cell": "NAND4", "wn_ref": "0.395u"}, ["parameter wn_ref = 0.395 um folds cell NAND4", "6 sites of NAND4", "at most 0.39 um"]),
 ])
 def test_reference_width_too_wide(library, steps, capfd, parameters, words):
@@ -229,9 +230,9 @@ def test_reference_width_too_wide(library, steps, capfd, parameters, words):
 
 
 @pytest.mark.parametrize("parameters", [
-    {"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "19.2u"},
-    {"function": FUNCTION, "wn_ref": "3.9u", "wp_ref": "1u"},
-    {"function": FUNCTION, "wn_ref": "1u", "wp_ref": "9.6u"},
+    {"function": "Y = !A", "wn_ref": "39u", "wp_ref": "48u"},
+    {"function": FUNCTION, "wn_ref": "9.36u", "wp_ref": "2u"},
+    {"function": FUNCTION, "wn_ref": "1u", "wp_ref": "23.04u"},
 ])
 def test_reference_width_at_its_limit(library, unplanned, capfd, parameters):
     planned(capfd, parameters)
@@ -242,11 +243,42 @@ def test_table_cell_at_its_width_limit(library, steps, capfd):
     assert sites == 6 and steps[:2] == ["plan_cell", "best"]
 
 
+# one plan and drawing for place() and the produce() that follows it
+
+def test_gate_is_planned_once(library, steps, capfd, monkeypatch):
+    monkeypatch.setattr(laneslice_pcells, "_last_gate", [None, None])
+    parameters = {"function": FUNCTION, "wn_ref": "0.37u", "wp_ref": "0.56u"}
+    layout = fresh()
+    cell = laneslice_pcells.place(layout, "gate", parameters)
+    assert shapes(layout, cell) > 0 and "ERROR" not in capfd.readouterr().err
+    assert steps.count("plan_cell") == 1 and steps.count("narrowest") == 1
+
+    # other parameters, or the same over another template, are planned again
+    laneslice_pcells.place(layout, "gate", parameters | {"wp_ref": "0.6u"})
+    assert steps.count("plan_cell") == 2
+    rules, template = laneslice_pcells.tech()
+    monkeypatch.setitem(laneslice_pcells.geometry._loaded, "template", template | {"unused.entry": 1.0})
+    laneslice_pcells.place(fresh(), "gate", parameters | {"wp_ref": "0.6u"})
+    assert steps.count("plan_cell") == 3
+
+
+def test_gate_refused_after_planning_is_planned_once(library, steps, capfd, monkeypatch):
+    monkeypatch.setattr(laneslice_pcells, "_last_gate", [None, None])
+
+    def unwired(plan, sites):
+        raise LayoutError(f"{plan['cell']}: no wiring at {sites} sites")
+
+    monkeypatch.setattr(laneslice_pcells.gate, "layout_cell", unwired)
+    message = refused(capfd, "gate", {"function": FUNCTION, "wn_ref": "0.37u", "wp_ref": "0.56u"})
+    assert "at 4 sites, the least that holds its strips, no wiring at 4 sites" in message
+    assert steps.count("plan_cell") == 1 and steps.count("narrowest") == 1
+
+
 def test_widest_inverter_is_drawn():
-    # 10 fingers on each strip fill the 12 sites of the widest gate
-    found, sites, (width, _, _) = laneslice_pcells.gate_parameters({"function": "Y = !A", "wn_ref": "15.6u", "wp_ref": "19.2u"})
+    # 25 fingers on each strip fill the 28 sites of the widest gate
+    found, sites, (width, _, _) = laneslice_pcells.gate_parameters({"function": "Y = !A", "wn_ref": "39u", "wp_ref": "48u"})
     assert sites == laneslice_pcells.MOST_SITES
-    assert [len(run["gates"]) for run in found["stages"][0]["nmos"]["runs"]] == [10]
+    assert [len(run["gates"]) for run in found["stages"][0]["nmos"]["runs"]] == [25]
 
 
 @pytest.mark.parametrize("parameters, words", [
@@ -282,7 +314,8 @@ def test_reference_width_at_its_lower_limit(library, unplanned, capfd, parameter
     ("Y = !(A & B & C & D & E & F & G)", ["5040 orders", "(A & B & C & D & E & F & G) has 7 operands", "at most 6"]),
     ("Y = !((A | B | C | D | E | F) & G)", ["1440 orders", "its chains of 6 and 2 operands multiply"]),
     ("Y = !((A | B | C | D | E) & F & G & H)", ["2880 orders", "its chains of 5 and 4 operands multiply"]),
-    ("Y = !(A' & B' & C' & D' & E)", ["has 9 gates in its strips", "at least 16 sites at one finger each", "the 12 sites"]),
+    ("Y = !((A' & B' | C' & D') & (E' & F' | G' & H) | I' & J)",
+     ["has 18 gates in its strips", "at least 29 sites at one finger each", "the 28 sites"]),
 ])
 def test_function_past_the_search(library, steps, capfd, function, words):
     message = refused(capfd, "gate", {"function": function, "wn_ref": "0.15u", "wp_ref": "0.3u"})
@@ -296,6 +329,8 @@ def test_function_past_the_search(library, steps, capfd, function, words):
     "Y = !(A & B & C & D & E & F)",
     "Y = !((A | B | C | D | E) & F & G)",
     "Y = !(A' & B' & C' & D)",
+    "Y = !(A' & B' & C' & D' & E)",
+    "Y = !((A' & B' | C' & D') & (E' & F' | G' & H) | I')",
 ])
 def test_function_within_the_search(library, unplanned, capfd, function):
     planned(capfd, {"function": function, "wn_ref": "0.15u", "wp_ref": "0.3u"})

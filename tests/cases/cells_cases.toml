@@ -50,3 +50,28 @@ sites = 4
 wn_ref = 0.47
 wp_ref = 0.62
 pins = { A = "input", B = "input", Y = "output" }
+
+# Folded NOR3 and NOR4 whose NMOS fingers (0.25 um) are narrower than the contact pad and whose PMOS fingers are
+# not. Their strips end their outer gates at the NMOS strip's distance, Gat.d + Cnt.c, so that the poly stays
+# Cnt.f from the last PMOS contact column.
+[NOR3_CNTF]
+function = "Y = !(A | B | C)"
+sites = 9
+wn_ref = 0.5
+wp_ref = 0.74
+pins = { A = "input", B = "input", C = "input", Y = "output" }
+
+[NOR4_CNTF]
+function = "Y = !(A | B | C | D)"
+sites = 11
+wn_ref = 0.5
+wp_ref = 0.74
+pins = { A = "input", B = "input", C = "input", D = "input", Y = "output" }
+
+# NAND3 at twice the kit's widths: 2.24 um of PMOS in three fingers of 0.745 um, each on the grid.
+[NAND3_GRID]
+function = "Y = !(A & B & C)"
+sites = 11
+wn_ref = 1.48
+wp_ref = 2.24
+pins = { A = "input", B = "input", C = "input", Y = "output" }

@@ -5,6 +5,7 @@ empty cell, so `place` reads every parameter first and raises LayoutError with t
 places cells through it stops on a garbled parameter.
 """
 
+import json
 import math
 import re
 
@@ -51,7 +52,8 @@ GATE_PARAMETERS = {
     "function": "Cell function such as Y = !(A & B), which replaces cell",
     "wn_ref": "Reference inverter NMOS width in um (empty for the table's or INV_X1's)",
     "wp_ref": "Reference inverter PMOS width in um (empty for the table's or INV_X1's)"}
-MOST_SITES = 12
+# AOI222 at twice the kit's widths (1.48/2.24 um) needs 28 sites for its strips
+MOST_SITES = 28
 
 
 def _counts(text, count):
@@ -237,11 +239,16 @@ def _check_folding(networks, stages, widths, limits, sites, room, subject, thing
                                       f"raise {key} or lower {other}")
 
 
+# the last gate made, as (key, result or the message of its LayoutError)
+_last_gate = [None, None]
+
+
 def gate_parameters(values):
     """(plan, sites, (width, shapes, labels)) of a gate from its string parameters.
 
     Every limit of the parameters is checked before the planner searches for a gate order, since the search and
-    the drawing can take long and fail far from the parameter that caused it.
+    the drawing can take long and fail far from the parameter that caused it. The last result is kept, so that
+    place() and the produce() that follows it plan and draw the gate once.
     """
     unknown = sorted(set(values) - set(GATE_DEFAULTS))
     if unknown:
@@ -254,6 +261,24 @@ def gate_parameters(values):
     except planner.PlanError as error:
         raise LayoutError(str(error)) from None
 
+    # the same parameters over the same table, template and rules give the same gate
+    key = json.dumps([{name: str(value) for name, value in values.items()}, table, limits, tech(), MOST_SITES],
+                     sort_keys=True, default=str)
+    if _last_gate[0] == key:
+        if isinstance(_last_gate[1], str):
+            raise LayoutError(_last_gate[1])
+        return _last_gate[1]
+    try:
+        found = _gate(values, euler, networks, planner, cell_table, table, limits)
+    except LayoutError as error:
+        _last_gate[:] = [key, str(error)]
+        raise
+    _last_gate[:] = [key, found]
+    return found
+
+
+def _gate(values, euler, networks, planner, cell_table, table, limits):
+    """The checks, the plan and the drawing of gate_parameters."""
     # a table cell, or a cell made from the function with its pins in literal order
     function, cell = str(values["function"]).strip(), str(values["cell"]).strip()
     if function:

@@ -9,9 +9,10 @@ GatPoly and Metal1 only.
 
 import itertools
 import math
+import re
 from collections import defaultdict
 
-from .geometry import LayoutError, contacts_along, frame_shapes, least_gaps, snap, strip_plan, strip_shapes, tech
+from .geometry import LayoutError, contacts_along, end_gaps, frame_shapes, least_gaps, snap, strip_plan, strip_shapes, tech
 from .router import Net, Router, Terminal, gap
 
 MOST_ORDERS = 60  # net orders tried before the build stops
@@ -49,12 +50,19 @@ def _strips(plan, rules, length, toward):
     for stage, nrun, prun in _runs(plan):
         gates = nrun["gates"]
         widths = {kind: [device["width"] for device in run["devices"]] for kind, run in (("nmos", nrun), ("pmos", prun))}
+        for kind, values in widths.items():
+            if off := [w for w in values if abs(w / rules["grid"] - round(w / rules["grid"])) > 1e-6]:
+                raise LayoutError(f"{plan['cell']}: a {kind} finger of {stage['output']} is {off[0]:g} um wide, off the "
+                                  f"{rules['grid']} um grid; plan the cell again")
         contacts = {kind: [_contacted(stage, kind, net) for net in run["nets"]] for kind, run in (("nmos", nrun), ("pmos", prun))}
         # poly contacts may sit on any gate, so every gap leaves room for a contacted diffusion
         least = [max(a, b, 2 * rules["Cnt.f"] + rules["Cnt.a"])
                  for a, b in zip(least_gaps(contacts["nmos"], widths["nmos"], rules), least_gaps(contacts["pmos"], widths["pmos"], rules))]
-        nmos = strip_plan("nmos", gates, nrun["nets"], widths["nmos"], length, contacts["nmos"], least, edges[0])
-        pmos = strip_plan("pmos", gates, prun["nets"], widths["pmos"], length, contacts["pmos"], least, edges[1])
+        # An outer gate narrower than the contact pad keeps Gat.d + Cnt.c from its end contact and a wider one
+        # Cnt.f, so both strips take the larger distance to keep their gates under the same poly.
+        ends = [max(a, b) for a, b in zip(end_gaps(widths["nmos"], rules), end_gaps(widths["pmos"], rules))]
+        nmos = strip_plan("nmos", gates, nrun["nets"], widths["nmos"], length, contacts["nmos"], least, edges[0], ends=ends)
+        pmos = strip_plan("pmos", gates, prun["nets"], widths["pmos"], length, contacts["pmos"], least, edges[1], ends=ends)
         found.append((nmos, pmos, stage))
     return found
 
@@ -113,21 +121,42 @@ def most_fingers(sites):
     return count
 
 
+def _names_a_pin(error):
+    """Whether a failure names a pin, whose bars a wider cell gives more places."""
+    return re.search(r"\bthe pin of \w", str(error)) is not None
+
+
 def narrowest(plan, most):
     """(sites, drawn cell) of the narrowest cell of at most `most` sites that the gate assembly can draw.
 
-    The router may find no wiring at the least width that holds the strips, so wider cells are tried in turn.
+    The strips are centred, so from one width to the next they move half a site against the pin columns, and a
+    cell two sites wider than another is the same cell with one more pin column and more free room on each side.
+    The search draws the least width that holds the strips and the next one, and widens a cell by two sites only
+    while its failure names a pin. A refusal gives the failure at the least width.
     """
     least = least_sites(plan)
     if least > most:
         raise LayoutError(f"{plan['cell']}: its strips alone need {least} sites, more than the {most} that are searched")
-    failure = None
+    failures, closed = {}, set()
     for sites in range(least, most + 1):
+        if sites % 2 in closed:
+            continue
         try:
             return sites, layout_cell(plan, sites)
         except LayoutError as error:
-            failure = error
-    raise LayoutError(f"{plan['cell']}: the gate assembly draws no cell of {least} to {most} sites ({failure})")
+            failures[sites] = error
+            if not _names_a_pin(error):
+                closed.add(sites % 2)
+    prefix = f"{plan['cell']}: "
+    first = str(failures[least])
+    first = first[len(prefix):] if first.startswith(prefix) else first
+    tried = ", ".join(str(sites) for sites in sorted(failures))
+    if len(closed) < 2:
+        reach = f"and {most} sites are the most that are searched"
+    else:
+        reach = "and none of the failures names a pin, which a wider cell gives more places"
+    raise LayoutError(f"{plan['cell']}: the gate assembly draws no cell at {tried} sites, {reach}; at {least} sites, the "
+                      f"least that holds its strips, {first}")
 
 
 def layout_cell(plan, sites):

@@ -119,6 +119,16 @@ def least_gaps(contacts, widths, rules):
     return found
 
 
+def end_gaps(widths, rules):
+    """(first, last): the least distance from each outer gate to the contact column at its strip end.
+
+    An end diffusion is always contacted, so it is as tall as the contact pad, and a gate narrower than the pad
+    keeps Gat.d + Cnt.c from its contact.
+    """
+    pad = pad_height(rules)
+    return tuple(to_contact(w, max(w, pad), rules) for w in (widths[0], widths[-1]))
+
+
 def metal_span(low, high, rules):
     """(y1, y2) of the Metal1 over a contact column from its lowest to its highest contact, long enough for M1.d."""
     size = rules["Cnt.a"]
@@ -130,12 +140,13 @@ def metal_span(low, high, rules):
     return y1, y2
 
 
-def strip_plan(kind, gates, nets, widths, l, contacts=None, gaps=None, align="bottom", cont_low=None, cont_high=None):
+def strip_plan(kind, gates, nets, widths, l, contacts=None, gaps=None, align="bottom", cont_low=None, cont_high=None, ends=None):
     """Where a strip's parts lie, with the lower-left corner of its bounding box at (0, 0).
 
     gates are the gate names in strip order, nets the diffusion net before, between and after them, widths one
     width for each gate. A contacted diffusion gets a column of contacts; an uncontacted one is a plain gap. gaps
-    may widen the inner diffusions (gate edge to gate edge). With align = "top" the gates share their top edge,
+    may widen the inner diffusions (gate edge to gate edge), and ends the distance from each outer gate to its end
+    contact column, so that two strips can share their gates. With align = "top" the gates share their top edge,
     else their bottom edge, and the Activ steps between gates of unequal width. A contacted diffusion beside
     gates narrower than the contact pad widens to the pad, as the kit's devices do below 0.3 um.
     """
@@ -182,8 +193,14 @@ def strip_plan(kind, gates, nets, widths, l, contacts=None, gaps=None, align="bo
         beside = widths[max(n - 1, 0):n + 1]
         heights.append(max(beside + [pad] if contacted else beside))
     size, enclosure, height = rules["Cnt.a"], rules["Cnt.c"], max(widths + heights)
-    first = to_contact(widths[0], heights[0], rules)
-    last = to_contact(widths[-1], heights[-1], rules)
+    first, last = end_gaps(widths, rules)
+    if ends is not None:
+        if len(ends) != 2:
+            raise LayoutError(f"ends has {len(ends)} entries for the two ends of a strip")
+        for side, value, need in zip(("first", "last"), ends, (first, last)):
+            if value < need - 1e-9:
+                raise LayoutError(f"the {side} gate is {value} um from its end contact column, below the least {need} um")
+        first, last = snap(ends[0]), snap(ends[1])
     left = [snap(enclosure + size + first)]
     for gap in gaps:
         left.append(snap(left[-1] + l + gap))

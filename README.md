@@ -195,16 +195,23 @@ would leave no room for logic between two columns.
 |---|---|---|---|
 | `cell` | `INV_X1` | logic cell of the cell table, used while `function` is empty | no cell with a fixed netlist (TAP, FILL) |
 | `function` | empty | cell function such as `Y = !(A & B)`, which replaces `cell` | at most 16 inputs, and at most 720 orders of its chains |
-| `wn_ref`, `wp_ref` | empty, the table's or INV_X1's | reference inverter NMOS and PMOS width in um | from Act.a (0.15 um) up to 15.6 um (NMOS) and 19.2 um (PMOS), and less for most functions |
+| `wn_ref`, `wp_ref` | empty, the table's or INV_X1's | reference inverter NMOS and PMOS width in um | from Act.a (0.15 um) up to 39 um (NMOS) and 48 um (PMOS), and less for most functions |
 
 The planner sizes each transistor by its stack depth against the reference widths and folds it into fingers of
 at most the finger limit, and one input's fingers are shared by both strips. Those fingers must fit in the cell,
-which is the table's width for a table cell and at most 12 sites for a function. A strip of 12 sites holds 10
-fingers, so an inverter can take 10 fingers of 1.56 um (NMOS) and 1.92 um (PMOS), which are the upper limits
-above. A deeper stack folds into more fingers, and the error then gives the limit for that function (for
-`Y = !(A & B)`, `wn_ref` can be at most 3.9 um). A `wn_ref` that folds an input into many fingers beside a narrow
-`wp_ref` would leave its PMOS fingers below Act.a, and is refused as well, as is a function whose gates do not
-fit at one finger each.
+which is the table's width for a table cell and at most 28 sites (`MOST_SITES`) for a function. A strip of 28
+sites holds 25 fingers, so an inverter can take 25 fingers of 1.56 um (NMOS) and 1.92 um (PMOS), which are the
+upper limits above. A deeper stack folds into more fingers, and the error then gives the limit for that function
+(for `Y = !(A & B)`, `wn_ref` can be at most 9.36 um). A `wn_ref` that folds an input into many fingers beside a
+narrow `wp_ref` would leave its PMOS fingers below Act.a, and is refused as well, as is a function whose gates do
+not fit at one finger each. Each finger takes the 0.005 um grid step nearest to its share of the device (2.24 um in
+three fingers gives 0.745 um each), so that the CDL holds the drawn width.
+
+A `gate` made from a function is drawn as narrow as the gate assembly can wire it, from the least width that holds
+its strips, and the design note "Gate assembly" describes how far the search goes. A function that cannot be wired
+is refused with the widths that were tried and the failure at the least width. The PCell keeps its last result for
+the same parameters, cell table, template and rules, so `place()` and the `produce()` that KLayout runs after it
+plan and draw the gate once.
 
 A chain is the list of operands of one AND or OR. The planner tries every order of every chain, n! orders for a
 chain of n operands, multiplied over the chains, and stops above 720. One chain can therefore have at most 6
