@@ -212,7 +212,10 @@ not fit at one finger each. Each finger takes the 0.005 um grid step nearest to 
 three fingers gives 0.745 um each), so that the CDL holds the drawn width.
 
 A `gate` made from a function is drawn as narrow as the gate assembly can wire it, from the least width that holds
-its strips, and the design note "Gate assembly" describes how far the search goes. A function that cannot be wired
+its strips, and the design note "Gate assembly" describes how far the search goes. Where the plain wiring fails at
+a width, the router tries the Metal1 techniques of the kit's cells as well (poly contacts off their gate's centre,
+poly bridges between fingers, the gates' nets first, contact columns chosen one by one and two rows of poly
+contacts), which that note lists with their test cells. A function that cannot be wired
 is refused with the widths that were tried and the failure at the least width. The PCell keeps its last result for
 the same parameters, cell table, template and rules, so `place()` and the `produce()` that KLayout runs after it
 plan and draw the gate once.
