@@ -151,8 +151,9 @@ runs for the same variant plan and draw it once.
 Limits
 ------
 
-The builder tries at most 60 orders of the nets (``MOST_ORDERS``) and fills at most 50 notches of one net
-(``MOST_NOTCHES``), and names the limit when it stops there. ``tests/test_router.py`` tests both at the limit and
+The builder tries at most 60 orders of the nets (``MOST_ORDERS``) in each of its two plain attempts, and the
+attempts with the techniques share 60 orders among their four ways of starting the columns (15 each). It fills at
+most 50 notches of one net (``MOST_NOTCHES``), and names the limit when it stops there. ``tests/test_router.py`` tests both at the limit and
 one past it.
 
 A function is searched up to 28 sites (``MOST_SITES`` of the PCell library). That is the least width of AOI222 at
@@ -160,13 +161,16 @@ twice the kit's widths (1.48/2.24 um), the widest strips of the coverage list, s
 list is refused for its wiring, if at all, and never for its width. The widest cell of the list that was drawn is
 NOR4 at those widths, in 26 sites.
 
-The builder does not find a wiring for every plan. In a probe of small functions on 2026-12-19, at 2 to 13
-sites, it found none for a two-input NOR at 0.74/0.74 um, for NOR3, NAND3, AOI21 and BUF_X2 at INV_X1's
-reference widths (which fold them), and for ``Y = !((A | B) & (C | D) | E)``, whose plan is kept in
-``tests/cases/gate_unwirable.json``. In each, the output has a column between two gates that need poly
-contacts, and the output wire may not cross the channel there. They are listed as ``plan:gate:wiring`` in
-``signoff/pending``. INV_X4 at INV_X1's widths (three fingers) was wired in 5 sites. The cells of the library and
-the test cells below are wired.
+The builder does not find a wiring for every plan. The design note "Gate assembly coverage" gives, for each
+function and width of the coverage list, the sites or the failure, and every combination that is not drawn or not
+clean is a listed miss under ``plan:gate:wiring`` in ``signoff/pending``. In most of the misses the first net
+order stops while it joins two columns of an inner net of a folded stack (n1 or p1) with an output column between
+them. AOI21 at the kit's widths shows why: its NMOS strip reads n1, Y, n1 from the left, and Y must also reach the
+PMOS strip, so the join of n1 and the way of Y would cross in Metal1 whatever the router chooses. Such cells need
+another gate order from the planner (both copies of a folded chain with inner nets of their own), which it does
+not make yet. ``Y = !((A | B) & (C | D) | E)``, whose plan is kept in
+``tests/cases/gate_unwirable.json``, is still not wired at 14 sites with every technique. The cells of the library
+and the test cells below are wired.
 
 Checks
 ------

@@ -230,3 +230,27 @@ def test_a_taken_pad_joins_the_poly():
     found.route(Net("A", [terminal]))
     assert found.poly == [((0.0, 0.0, 0.3, 0.3), "A")]
     assert not found.fits("B", _pad(0.45)) and found.fits("B", _pad(0.48))
+
+
+# contact spacing of a terminal's cut
+
+@pytest.mark.parametrize("left, fits", [(0.34, True), (0.335, False)])
+def test_cut_keeps_cnt_b_from_a_taken_cut_of_its_own_net(left, fits):
+    rules, _ = geometry.tech()
+    assert rules["Cnt.b"] == pytest.approx(0.18)
+    found = Router([0.0, 1.0], [0.0, 1.0], rules["M1.b"], half(), cut_space=rules["Cnt.b"])
+    found.route(Net("A", [Terminal("gate", {(0.0, 0.0): [("Cont", (0.0, 0.0, 0.16, 0.16))]})]))
+    assert found.cuts == [(0.0, 0.0, 0.16, 0.16)]
+    assert found.fits("A", [("Cont", (left, 0.0, snap(left + 0.16), 0.16))]) is fits
+    assert found.fits("B", [("Cont", (left, 0.0, snap(left + 0.16), 0.16))]) is fits
+
+
+def test_second_terminal_clear_of_the_first_ones_cut():
+    """The nearer node of the second terminal would put its cut within Cnt.b of the first terminal's, so the way
+    ends at the farther one."""
+    rules, _ = geometry.tech()
+    found = Router([0.0, 0.28, 1.0], [0.0], rules["M1.b"], half(), cut_space=rules["Cnt.b"])
+    first = Terminal("first", {(0.0, 0.0): [("Cont", (-0.08, -0.08, 0.08, 0.08))]})
+    second = Terminal("second", {(0.28, 0.0): [("Cont", (0.2, -0.08, 0.36, 0.08))], (1.0, 0.0): [("Cont", (0.92, -0.08, 1.08, 0.08))]})
+    found.route(Net("A", [first, second]))
+    assert found.cuts == [(-0.08, -0.08, 0.08, 0.08), (0.92, -0.08, 1.08, 0.08)]

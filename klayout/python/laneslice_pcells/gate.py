@@ -374,7 +374,7 @@ def _route(plan, columns, gates, bridges, pins_x, xs, ys, lanes, rails, width, f
             for low, high in offsets[g["x"]].values():
                 ys = sorted(set(ys) | {y for y in (low, snap(low + row), high, snap(high - row)) if low - 1e-9 <= y <= high + 1e-9})
     poly = [((snap(g["x"] - l / 2), 0.0, snap(g["x"] + l / 2), t["cell.height"]), g["signal"]) for g in gates]
-    base = Router(xs, ys, rules["M1.b"], half_wire, lanes, poly, rules["Gat.b"])
+    base = Router(xs, ys, rules["M1.b"], half_wire, lanes, poly, rules["Gat.b"], rules["Cnt.b"])
     nets = defaultdict(list)
 
     # diffusion columns: a full strap now, or one contact where the route reaches the column
@@ -489,7 +489,7 @@ def _route(plan, columns, gates, bridges, pins_x, xs, ys, lanes, rails, width, f
     failure, tried = None, 0
     for before, after in itertools.islice(orders, most):
         tried += 1
-        trial = Router(xs, ys, rules["M1.b"], half_wire, lanes, poly, rules["Gat.b"])
+        trial = Router(xs, ys, rules["M1.b"], half_wire, lanes, poly, rules["Gat.b"], rules["Cnt.b"])
         trial.metal, trial.added = list(base.metal) + (keep if before is not None else []), list(base.added)
         try:
             for net in first + (before or []):

@@ -47,15 +47,17 @@ COLUMN = 0.5  # um, the width of the columns in which clear() looks up the metal
 
 
 class Router:
-    def __init__(self, xs, ys, space, half, lanes=(), poly=(), poly_space=0.0):
+    def __init__(self, xs, ys, space, half, lanes=(), poly=(), poly_space=0.0, cut_space=0.0):
         """xs and ys are the grid lines, half is half the wire width; lanes holds (x, y1, y2, net): only net may run
         along x between y1 and y2. poly holds (box, net) of the GatPoly already drawn, which a terminal's GatPoly
-        keeps poly_space from unless it joins a shape of its own net."""
+        keeps poly_space from unless it joins a shape of its own net. A terminal's Cont keeps cut_space from every
+        Cont that terminals have added, of any net."""
         self.xs, self.ys, self.space, self.half = sorted(set(xs)), sorted(set(ys)), space, half
         self.metal = []  # (box, net)
         self.lanes = list(lanes)
         self.added = []  # (net, layer, box) of pads, bars and contacts
         self.poly, self.poly_space = list(poly), poly_space
+        self.cuts, self.cut_space = [], cut_space
 
     def clear(self, box, net):
         """Whether a new box keeps M1.b from every other net.
@@ -134,6 +136,8 @@ class Router:
         if not all(self.clear(box, net) for layer, box in shapes if layer == "Metal1"):
             return False
         for layer, box in shapes:
+            if layer == "Cont" and any(gap(box, other) < self.cut_space - 1e-9 for other in self.cuts):
+                return False
             if layer != "GatPoly":
                 continue
             for other, owner in self.poly:
@@ -214,11 +218,20 @@ class Router:
             self._take(net.name, [node], first, node)
             return
         second = left.pop(0)
-        found = self.path(net.name, sources, second.nodes, second.extra)
-        if found is None:
-            raise LayoutError(f"net {net.name}: no free way from {first.name} to {second.name}")
-        steps = found[1]
-        self._take(net.name, steps, first, steps[0])
+        # The second terminal's node is checked against the first one's shapes too, which the search does not
+        # see, so a node that clashes with them is left out and the search runs again.
+        targets = dict(second.nodes)
+        while True:
+            found = self.path(net.name, sources, targets, second.extra)
+            if found is None:
+                raise LayoutError(f"net {net.name}: no free way from {first.name} to {second.name}")
+            steps = found[1]
+            kept = len(self.metal), len(self.poly), len(self.cuts), len(self.added)
+            self._take(net.name, steps, first, steps[0])
+            if self.fits(net.name, second.nodes[steps[-1]]):
+                break
+            del self.metal[kept[0]:], self.poly[kept[1]:], self.cuts[kept[2]:], self.added[kept[3]:]
+            del targets[steps[-1]]
         self._take(net.name, [], second, steps[-1])
         tree |= set(steps)
         self._connect(net, tree, left)
@@ -248,6 +261,8 @@ class Router:
                 self.metal.append((box, net))
             elif layer == "GatPoly":
                 self.poly.append((box, net))
+            elif layer == "Cont":
+                self.cuts.append(box)
             self.added.append((net, layer, box))
 
 
