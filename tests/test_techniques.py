@@ -91,6 +91,21 @@ def test_crossing_between_two_offset_pads(drawn):
     assert any(found)
 
 
+def test_leg_over_the_opposite_strip(drawn):
+    """Y's leg runs inside the NMOS strip's band over a gate and the uncontacted node beside it."""
+    _, shapes, _ = drawn["TECH_CROSSING"]
+    gates = gates_of(shapes)
+    nmos = [box for box in shapes["Activ"] if box[3] < 2.5]
+    low, high = min(box[1] for box in nmos), max(box[3] for box in nmos)
+    metal = db.Region([db.Box(*(round(value * 1000) for value in box)) for box in shapes["Metal1"]]).merged()
+    contacts = [(box[0] + box[2]) / 2 for box in shapes["Cont"] if box[3] < high]
+    middle = (gates[0] + gates[1]) / 2
+    assert not any(abs(x - middle) < 1e-6 for x in contacts)
+    over = [y for y in range(round(low * 1000), round(high * 1000), 5)
+            if (db.Region(db.Box(round(gates[0] * 1000), y, round(middle * 1000), y + 1)) - metal).is_empty()]
+    assert over
+
+
 def test_bridges_join_fingers(drawn):
     """A GatPoly bar joins two neighbouring gates of one input, and Metal1 passes over it."""
     _, shapes, _ = drawn["TECH_BRIDGE"]
