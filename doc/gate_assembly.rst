@@ -110,9 +110,18 @@ TECH_PARTIAL      ``X = A``, 0.5/0.74 um, strips at the       ``partial``
 ================  ==========================================  =============================================
 
 The test also checks in each drawing that the technique is there: a pad off its gate by the least offset or
-more, a wire across the channel between two pads that move away from it, two GatPoly bridges with Metal1 over
-them, and a column of one contact. All four pass ``drc`` and ``lvs`` in ``signoff run signoff/cases.toml`` in
-every ``make check``.
+more, a wire across the channel between two pads that move away from it, Y's leg inside the NMOS strip over A's
+gate and the uncontacted node beside it (TECH_CROSSING), two GatPoly bridges with Metal1 over them, and a column of
+one contact. All four pass ``drc`` and ``lvs`` in ``signoff run signoff/cases.toml`` in every ``make check``.
+
+Two techniques have no such cell. The leg over the opposite strip was open to the router before and is no choice
+that can be taken away, so TECH_CROSSING shows it without a test of its need. No cell was found that needs
+``rows``: a search on 2026-12-20, with the builder before its contact spacing check, of 136 combinations of 13 small
+functions (INV to NAND4, NOR3, AOI21, AOI22, OAI21, OAI22, AND2 and OR2), nine width pairs from 0.3/0.45 to
+1.0/1.5 um and strips at the rails and at the channel, at the least width and the next, found 24 that need a
+technique and none that needs this one. Two pads that face each other need their centres 0.48 um apart, and where the channel is tall enough for that,
+the half tracks mostly give 0.63 um as well. ``tests/test_budgets.py`` checks the facing pads at the row pitch and
+5 nm under it, and the missing cell is a listed miss in ``signoff/pending``.
 =======
 The router checks M1.b for every grid edge that a search looks at, against the Metal1 of the other nets. It looks
 the metal up in columns 0.5 um wide and keeps that lookup while the metal is unchanged, so each check reads only
