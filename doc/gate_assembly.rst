@@ -117,7 +117,7 @@ one contact. All four pass ``drc`` and ``lvs`` in ``signoff run signoff/cases.to
 Two techniques have no such cell. The leg over the opposite strip was open to the router before and is no choice
 that can be taken away, so TECH_CROSSING shows it without a test of its need. No cell was found that needs
 ``rows``: a search on 2026-12-20, with the builder before its contact spacing check, of 136 combinations of 13 small
-functions (INV to NAND4, NOR3, AOI21, AOI22, OAI21, OAI22, AND2 and OR2), nine width pairs from 0.3/0.45 to
+functions (INV, BUF, NAND2 to NAND4, NOR2, NOR3, AND2, OR2, AOI21, AOI22, OAI21 and OAI22), nine width pairs from 0.3/0.45 to
 1.0/1.5 um and strips at the rails and at the channel, at the least width and the next, found 24 that need a
 technique and none that needs this one. Two pads that face each other need their centres 0.48 um apart, and where the channel is tall enough for that,
 the half tracks mostly give 0.63 um as well. ``tests/test_budgets.py`` checks the facing pads at the row pitch and
