@@ -13,8 +13,8 @@ widths is ``tests/cases/coverage.toml``, and ``make coverage`` writes this page 
 Run
 ---
 
-The figures below are from ``make coverage COVERAGE_JOBS=2`` on 2026-12-20 at commit 28dde15, with 2 workers on
-cores 2,3.
+The figures below are from ``make coverage COVERAGE_JOBS=6`` on 2026-12-20 at commit 00612ed, with 6 workers on
+cores 2,3,4,5,6,7.
 
 .. list-table::
    :header-rows: 1
@@ -25,25 +25,25 @@ cores 2,3.
      - DOUBLE (1.48/2.24 um)
      - all
    * - drawn
-     - 26
-     - 13
-     - 7
-     - 46
+     - 27
+     - 15
+     - 20
+     - 62
    * - drc clean
-     - 25
-     - 13
-     - 7
-     - 45
+     - 27
+     - 15
+     - 20
+     - 62
    * - lvs clean
-     - 26
-     - 13
-     - 7
-     - 46
+     - 27
+     - 15
+     - 20
+     - 62
    * - drawn, drc and lvs clean
-     - 25
-     - 13
-     - 7
-     - 45
+     - 27
+     - 15
+     - 20
+     - 62
 
 .. list-table::
    :header-rows: 1
@@ -51,15 +51,15 @@ cores 2,3.
    * - step
      - seconds
    * - placement, the sum over the combinations
-     - 3936.9
-   * - placement and LEF, wall clock with 2 workers
-     - 2063.8
+     - 11854.4
+   * - placement and LEF, wall clock with 6 workers
+     - 2586.0
    * - signoff drc
-     - 46.3
+     - 19.3
    * - signoff lvs
-     - 36.5
+     - 11.7
    * - the whole run, wall clock
-     - 2111.7
+     - 2606.9
 
 The times are a benchmark of this run on a shared machine and never a pass mark. A combination's time is that of its
 placement alone, and the wall clock of the workers also holds KLayout's start and Magic's LEF.
@@ -83,564 +83,564 @@ Combinations
      - 3
      - clean
      - clean
-     - 0.53
+     - 0.31
    * - INV_KIT
      - ``Y = !A``
      - 0.74/1.12
      - 3
      - clean
      - clean
-     - 0.31
+     - 0.30
    * - INV_DOUBLE
      - ``Y = !A``
      - 1.48/2.24
      - 4
      - clean
      - clean
-     - 0.10
+     - 0.31
    * - BUF_NARROW
      - ``X = A``
      - 0.37/0.56
-     - 6
+     - 5
      - clean
      - clean
-     - 1.76
+     - 0.71
    * - BUF_KIT
      - ``X = A``
      - 0.74/1.12
      - 5
      - clean
      - clean
-     - 0.26
+     - 0.38
    * - BUF_DOUBLE
      - ``X = A``
      - 1.48/2.24
      - 7
      - clean
      - clean
-     - 3.07
+     - 0.99
    * - NAND2_NARROW
      - ``Y = !(A & B)``
      - 0.37/0.56
      - 4
      - clean
      - clean
-     - 0.10
+     - 0.05
    * - NAND2_KIT
      - ``Y = !(A & B)``
      - 0.74/1.12
      - 4
      - clean
      - clean
-     - 0.12
+     - 0.03
    * - NAND2_DOUBLE
      - ``Y = !(A & B)``
      - 1.48/2.24
      - 6
      - clean
      - clean
-     - 1.16
+     - 0.19
    * - NAND3_NARROW
      - ``Y = !(A & B & C)``
      - 0.37/0.56
      - 5
      - clean
      - clean
-     - 0.19
+     - 0.07
    * - NAND3_KIT
      - ``Y = !(A & B & C)``
      - 0.74/1.12
      - 8
      - clean
      - clean
-     - 23.97
+     - 4.58
    * - NAND3_DOUBLE
      - ``Y = !(A & B & C)``
      - 1.48/2.24
-     - ``parameter function = 'Y = !(A & B & C)' gives no cell: GATE: the gate assembly draws no cell of 11 to 12 sites (GATE: a strip of Y is taller than the template's strip)``
-     - not drawn
-     - not drawn
-     - 0.03
+     - 11
+     - clean
+     - clean
+     - 4.21
    * - NAND4_NARROW
      - ``Y = !(A & B & C & D)``
      - 0.37/0.56
      - 6
      - clean
      - clean
-     - 0.61
+     - 0.17
    * - NAND4_KIT
      - ``Y = !(A & B & C & D)``
      - 0.74/1.12
      - 10
      - clean
      - clean
-     - 39.85
+     - 5.62
    * - NAND4_DOUBLE
      - ``Y = !(A & B & C & D)``
      - 1.48/2.24
-     - ``parameter wn_ref = 1.48 um folds the function 'Y = !(A & B & C & D)' into 16 fingers, which take at least 19 sites, more than the 12 sites that a gate can have; wn_ref can be at most 0.78 um here``
-     - not drawn
-     - not drawn
-     - 0.00
+     - 19
+     - clean
+     - clean
+     - 39.69
    * - NOR2_NARROW
      - ``Y = !(A | B)``
      - 0.37/0.56
      - 4
      - clean
      - clean
-     - 0.13
+     - 0.03
    * - NOR2_KIT
      - ``Y = !(A | B)``
      - 0.74/1.12
      - 6
      - clean
      - clean
-     - 1.71
+     - 0.51
    * - NOR2_DOUBLE
      - ``Y = !(A | B)``
      - 1.48/2.24
      - 8
      - clean
      - clean
-     - 7.08
+     - 1.21
    * - NOR3_NARROW
      - ``Y = !(A | B | C)``
      - 0.37/0.56
      - 5
      - clean
      - clean
-     - 0.30
+     - 0.05
    * - NOR3_KIT
      - ``Y = !(A | B | C)``
      - 0.74/1.12
      - 8
      - clean
      - clean
-     - 13.23
+     - 2.41
    * - NOR3_DOUBLE
      - ``Y = !(A | B | C)``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'Y = !(A | B | C)' into 12 fingers, which take at least 15 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.92 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 15
+     - clean
+     - clean
+     - 20.61
    * - NOR4_NARROW
      - ``Y = !(A | B | C | D)``
      - 0.37/0.56
      - 12
-     - fails: ``Cnt.f: KLayout: 3 of 'Min. Cont on Activ space to GatPoly = 0.11' at (4.98, 4.17), (4.98, 3.76), (4.98, 4.58)``
      - clean
-     - 399.73
+     - clean
+     - 102.43
    * - NOR4_KIT
      - ``Y = !(A | B | C | D)``
      - 0.74/1.12
-     - ``parameter wp_ref = 1.12 um folds the function 'Y = !(A | B | C | D)' into 12 fingers, which take at least 15 sites, more than the 12 sites that a gate can have; wp_ref can be at most 0.96 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 16
+     - clean
+     - clean
+     - 70.74
    * - NOR4_DOUBLE
      - ``Y = !(A | B | C | D)``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'Y = !(A | B | C | D)' into 20 fingers, which take at least 23 sites, more than the 12 sites that a gate can have; wp_ref can be at most 0.96 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 26
+     - clean
+     - clean
+     - 264.70
    * - AND2_NARROW
      - ``X = A & B``
      - 0.37/0.56
      - 6
      - clean
      - clean
-     - 1.26
+     - 0.31
    * - AND2_KIT
      - ``X = A & B``
      - 0.74/1.12
      - 6
      - clean
      - clean
-     - 0.72
+     - 0.11
    * - AND2_DOUBLE
      - ``X = A & B``
      - 1.48/2.24
      - 9
      - clean
      - clean
-     - 13.05
+     - 1.78
    * - AND3_NARROW
      - ``X = A & B & C``
      - 0.37/0.56
      - 7
      - clean
      - clean
-     - 2.17
+     - 0.25
    * - AND3_KIT
      - ``X = A & B & C``
      - 0.74/1.12
      - 10
      - clean
      - clean
-     - 100.59
+     - 14.03
    * - AND3_DOUBLE
      - ``X = A & B & C``
      - 1.48/2.24
-     - ``parameter wn_ref = 1.48 um folds the function 'X = A & B & C' into 11 fingers, which take at least 15 sites, more than the 12 sites that a gate can have; wn_ref can be at most 1.04 um here``
+     - ``parameter function = 'X = A & B & C' gives no cell: GATE: the gate assembly draws no cell at 15, 16 sites, and none of the failures names a pin, which a wider cell gives more places; at 15 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net n1: no free way from the nmos column of n1 at x = 1.05 to the nmos column of n1 at x = 2.07``
      - not drawn
      - not drawn
-     - 0.00
+     - 844.86
    * - OR2_NARROW
      - ``X = A | B``
+     - 0.37/0.56
+     - 6
+     - clean
+     - clean
+     - 1.12
+   * - OR2_KIT
+     - ``X = A | B``
+     - 0.74/1.12
+     - 8
+     - clean
+     - clean
+     - 10.54
+   * - OR2_DOUBLE
+     - ``X = A | B``
+     - 1.48/2.24
+     - 11
+     - clean
+     - clean
+     - 61.31
+   * - OR3_NARROW
+     - ``X = A | B | C``
      - 0.37/0.56
      - 7
      - clean
      - clean
-     - 8.40
-   * - OR2_KIT
-     - ``X = A | B``
-     - 0.74/1.12
-     - 9
-     - clean
-     - clean
-     - 24.82
-   * - OR2_DOUBLE
-     - ``X = A | B``
-     - 1.48/2.24
-     - ``parameter function = 'X = A | B' gives no cell: GATE: the gate assembly draws no cell of 11 to 12 sites (GATE: none of the 14 net orders tried wires every net, and the first stopped at net X_n: no free way to the pmos column of X_n at x = 1.605)``
-     - not drawn
-     - not drawn
-     - 74.49
-   * - OR3_NARROW
-     - ``X = A | B | C``
-     - 0.37/0.56
-     - ``parameter function = 'X = A | B | C' gives no cell: GATE: the gate assembly draws no cell of 7 to 12 sites (GATE: none of the 26 net orders tried wires every net, and the first stopped at net A: gate A at x = 1.86 has no node whose shapes keep clear of the other nets)``
-     - not drawn
-     - not drawn
-     - 64.83
+     - 3.73
    * - OR3_KIT
      - ``X = A | B | C``
      - 0.74/1.12
      - 10
      - clean
      - clean
-     - 36.24
+     - 4.75
    * - OR3_DOUBLE
      - ``X = A | B | C``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'X = A | B | C' into 14 fingers, which take at least 18 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.28 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 18
+     - clean
+     - clean
+     - 199.27
    * - AOI21_NARROW
      - ``Y = !(A1 & A2 | B1)``
      - 0.37/0.56
      - 5
      - clean
      - clean
-     - 3.22
+     - 1.00
    * - AOI21_KIT
      - ``Y = !(A1 & A2 | B1)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !(A1 & A2 | B1)' gives no cell: GATE: the gate assembly draws no cell of 8 to 12 sites (GATE: none of the 38 net orders tried wires every net, and the first stopped at net n1: no free way from the nmos column of n1 at x = 1.32 to the nmos column of n1 at x = 2.34)``
+     - ``parameter function = 'Y = !(A1 & A2 | B1)' gives no cell: GATE: the gate assembly draws no cell at 8, 9 sites, and none of the failures names a pin, which a wider cell gives more places; at 8 sites, the least that holds its strips, none of the 38 net orders tried wires every net, and the first stopped at net n1: no free way from the nmos column of n1 at x = 0.36 to the nmos column of n1 at x = 1.38``
      - not drawn
      - not drawn
-     - 169.54
+     - 81.71
    * - AOI21_DOUBLE
      - ``Y = !(A1 & A2 | B1)``
      - 1.48/2.24
      - 11
      - clean
      - clean
-     - 60.84
+     - 8.24
    * - AOI22_NARROW
      - ``Y = !(A1 & A2 | B1 & B2)``
      - 0.37/0.56
      - 6
      - clean
      - clean
-     - 18.90
+     - 3.07
    * - AOI22_KIT
      - ``Y = !(A1 & A2 | B1 & B2)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !(A1 & A2 | B1 & B2)' gives no cell: GATE: the gate assembly draws no cell of 10 to 12 sites (GATE: none of the 60 net orders tried wires every net, and the first stopped at net p1: no free way from the pmos column of p1 at x = 1.35 to the pmos column of p1 at x = 2.37)``
+     - ``parameter function = 'Y = !(A1 & A2 | B1 & B2)' gives no cell: GATE: the gate assembly draws no cell at 10, 11 sites, and none of the failures names a pin, which a wider cell gives more places; at 10 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net p1: no free way from the pmos column of p1 at x = 0.87 to the pmos column of p1 at x = 1.89``
      - not drawn
      - not drawn
-     - 229.19
+     - 135.71
    * - AOI22_DOUBLE
      - ``Y = !(A1 & A2 | B1 & B2)``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'Y = !(A1 & A2 | B1 & B2)' into 12 fingers, which take at least 15 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.92 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 16
+     - clean
+     - clean
+     - 289.16
    * - AOI211_NARROW
      - ``Y = !(A1 & A2 | B1 | C1)``
      - 0.37/0.56
      - 6
      - clean
      - clean
-     - 6.95
+     - 1.27
    * - AOI211_KIT
      - ``Y = !(A1 & A2 | B1 | C1)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !(A1 & A2 | B1 | C1)' gives no cell: GATE: the gate assembly draws no cell of 10 to 12 sites (GATE: none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 1.83)``
+     - ``parameter function = 'Y = !(A1 & A2 | B1 | C1)' gives no cell: GATE: the gate assembly draws no cell at 10, 11 sites, and none of the failures names a pin, which a wider cell gives more places; at 10 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 1.35``
      - not drawn
      - not drawn
-     - 322.09
+     - 149.19
    * - AOI211_DOUBLE
      - ``Y = !(A1 & A2 | B1 | C1)``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'Y = !(A1 & A2 | B1 | C1)' into 16 fingers, which take at least 19 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.28 um here``
+     - ``parameter function = 'Y = !(A1 & A2 | B1 | C1)' gives no cell: GATE: the gate assembly draws no cell at 19, 20 sites, and none of the failures names a pin, which a wider cell gives more places; at 19 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 1.47``
      - not drawn
      - not drawn
-     - 0.01
+     - 1736.55
    * - AOI221_NARROW
      - ``Y = !(A1 & A2 | B1 & B2 | C1)``
      - 0.37/0.56
      - 7
      - clean
      - clean
-     - 10.60
+     - 2.42
    * - AOI221_KIT
      - ``Y = !(A1 & A2 | B1 & B2 | C1)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !(A1 & A2 | B1 & B2 | C1)' gives no cell: GATE: its strips alone need 13 sites, more than the 12 that are searched``
+     - ``parameter function = 'Y = !(A1 & A2 | B1 & B2 | C1)' gives no cell: GATE: the gate assembly draws no cell at 13, 14 sites, and none of the failures names a pin, which a wider cell gives more places; at 13 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 1.53``
      - not drawn
      - not drawn
-     - 0.10
+     - 177.45
    * - AOI221_DOUBLE
      - ``Y = !(A1 & A2 | B1 & B2 | C1)``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'Y = !(A1 & A2 | B1 & B2 | C1)' into 20 fingers, which take at least 23 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.28 um here``
+     - ``parameter function = 'Y = !(A1 & A2 | B1 & B2 | C1)' gives no cell: GATE: the gate assembly draws no cell at 23, 24 sites, and none of the failures names a pin, which a wider cell gives more places; at 23 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 1.38``
      - not drawn
      - not drawn
-     - 0.01
+     - 1747.38
    * - AOI31_NARROW
      - ``Y = !(A1 & A2 & A3 | B1)``
      - 0.37/0.56
      - 6
      - clean
      - clean
-     - 13.88
+     - 3.78
    * - AOI31_KIT
      - ``Y = !(A1 & A2 & A3 | B1)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !(A1 & A2 & A3 | B1)' gives no cell: GATE: the gate assembly draws no cell of 10 to 12 sites (GATE: none of the 60 net orders tried wires every net, and the first stopped at net p1: no free way from the pmos column of p1 at x = 0.81 to the pmos column of p1 at x = 1.83)``
+     - ``parameter function = 'Y = !(A1 & A2 & A3 | B1)' gives no cell: GATE: the gate assembly draws no cell at 10, 11 sites, and none of the failures names a pin, which a wider cell gives more places; at 10 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net p1: no free way from the pmos column of p1 at x = 0.33 to the pmos column of p1 at x = 1.35``
      - not drawn
      - not drawn
-     - 314.14
+     - 151.19
    * - AOI31_DOUBLE
      - ``Y = !(A1 & A2 & A3 | B1)``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'Y = !(A1 & A2 & A3 | B1)' into 12 fingers, which take at least 15 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.92 um here``
-     - not drawn
-     - not drawn
-     - 0.00
+     - 15
+     - clean
+     - clean
+     - 7.32
    * - AOI32_NARROW
      - ``Y = !(A1 & A2 & A3 | B1 & B2)``
      - 0.37/0.56
      - 7
      - clean
      - clean
-     - 39.92
+     - 5.98
    * - AOI32_KIT
      - ``Y = !(A1 & A2 & A3 | B1 & B2)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !(A1 & A2 & A3 | B1 & B2)' gives no cell: GATE: its strips alone need 13 sites, more than the 12 that are searched``
+     - ``parameter function = 'Y = !(A1 & A2 & A3 | B1 & B2)' gives no cell: GATE: the gate assembly draws no cell at 13, 14 sites, and none of the failures names a pin, which a wider cell gives more places; at 13 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net p1: no free way from the pmos column of p1 at x = 0.54 to the pmos column of p1 at x = 1.56``
      - not drawn
      - not drawn
-     - 0.07
+     - 217.59
    * - AOI32_DOUBLE
      - ``Y = !(A1 & A2 & A3 | B1 & B2)``
      - 1.48/2.24
-     - ``parameter wn_ref = 1.48 um folds the function 'Y = !(A1 & A2 & A3 | B1 & B2)' into 15 fingers, which take at least 18 sites, more than the 12 sites that a gate can have; wn_ref can be at most 1.04 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 18
+     - clean
+     - clean
+     - 9.50
    * - AOI222_NARROW
      - ``Y = !(A1 & A2 | B1 & B2 | C1 & C2)``
      - 0.37/0.56
      - 9
      - clean
      - clean
-     - 58.27
+     - 7.99
    * - AOI222_KIT
      - ``Y = !(A1 & A2 | B1 & B2 | C1 & C2)``
      - 0.74/1.12
-     - ``parameter wp_ref = 1.12 um folds the function 'Y = !(A1 & A2 | B1 & B2 | C1 & C2)' into 12 fingers, which take at least 15 sites, more than the 12 sites that a gate can have; wp_ref can be at most 0.64 um here``
+     - ``parameter function = 'Y = !(A1 & A2 | B1 & B2 | C1 & C2)' gives no cell: GATE: the gate assembly draws no cell at 16, 17 sites, and none of the failures names a pin, which a wider cell gives more places; at 16 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 1.545``
      - not drawn
      - not drawn
-     - 0.01
+     - 256.55
    * - AOI222_DOUBLE
      - ``Y = !(A1 & A2 | B1 & B2 | C1 & C2)``
      - 1.48/2.24
-     - ``parameter wn_ref = 1.48 um folds the function 'Y = !(A1 & A2 | B1 & B2 | C1 & C2)' into 24 fingers, which take at least 27 sites, more than the 12 sites that a gate can have; wn_ref can be at most 0.78 um here``
+     - ``parameter function = 'Y = !(A1 & A2 | B1 & B2 | C1 & C2)' gives no cell: GATE: the gate assembly draws no cell at 28 sites, and 28 sites are the most that are searched; at 28 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 1.365``
      - not drawn
      - not drawn
-     - 0.01
+     - 1051.83
    * - OAI21_NARROW
      - ``Y = !((A1 | A2) & B1)``
      - 0.37/0.56
      - 5
      - clean
      - clean
-     - 2.41
+     - 0.43
    * - OAI21_KIT
      - ``Y = !((A1 | A2) & B1)``
      - 0.74/1.12
      - 7
      - clean
      - clean
-     - 13.97
+     - 1.77
    * - OAI21_DOUBLE
      - ``Y = !((A1 | A2) & B1)``
      - 1.48/2.24
      - 10
      - clean
      - clean
-     - 40.41
+     - 5.02
    * - OAI22_NARROW
      - ``Y = !((A1 | A2) & (B1 | B2))``
      - 0.37/0.56
      - 6
      - clean
      - clean
-     - 9.63
+     - 2.02
    * - OAI22_KIT
      - ``Y = !((A1 | A2) & (B1 | B2))``
      - 0.74/1.12
-     - ``parameter function = 'Y = !((A1 | A2) & (B1 | B2))' gives no cell: GATE: the gate assembly draws no cell of 10 to 12 sites (GATE: none of the 60 net orders tried wires every net, and the first stopped at net n1: no free way from the nmos column of n1 at x = 1.35 to the nmos column of n1 at x = 2.37)``
+     - ``parameter function = 'Y = !((A1 | A2) & (B1 | B2))' gives no cell: GATE: the gate assembly draws no cell at 10, 11 sites, and none of the failures names a pin, which a wider cell gives more places; at 10 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net n1: no free way from the nmos column of n1 at x = 0.87 to the nmos column of n1 at x = 1.89``
      - not drawn
      - not drawn
-     - 329.11
+     - 156.28
    * - OAI22_DOUBLE
      - ``Y = !((A1 | A2) & (B1 | B2))``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'Y = !((A1 | A2) & (B1 | B2))' into 12 fingers, which take at least 15 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.92 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 15
+     - clean
+     - clean
+     - 21.19
    * - OAI211_NARROW
      - ``Y = !((A1 | A2) & B1 & C1)``
      - 0.37/0.56
      - 6
      - clean
      - clean
-     - 9.37
+     - 1.75
    * - OAI211_KIT
      - ``Y = !((A1 | A2) & B1 & C1)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !((A1 | A2) & B1 & C1)' gives no cell: GATE: the gate assembly draws no cell of 10 to 12 sites (GATE: none of the 60 net orders tried wires every net, and the first stopped at net n1: no free way from the nmos column of n1 at x = 1.32 to the nmos column of n1 at x = 2.355)``
+     - ``parameter function = 'Y = !((A1 | A2) & B1 & C1)' gives no cell: GATE: the gate assembly draws no cell at 10, 11 sites, and none of the failures names a pin, which a wider cell gives more places; at 10 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net n1: no free way from the nmos column of n1 at x = 0.84 to the nmos column of n1 at x = 1.875``
      - not drawn
      - not drawn
-     - 500.37
+     - 292.28
    * - OAI211_DOUBLE
      - ``Y = !((A1 | A2) & B1 & C1)``
      - 1.48/2.24
-     - ``parameter wn_ref = 1.48 um folds the function 'Y = !((A1 | A2) & B1 & C1)' into 12 fingers, which take at least 15 sites, more than the 12 sites that a gate can have; wn_ref can be at most 1.04 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 15
+     - clean
+     - clean
+     - 19.41
    * - OAI31_NARROW
      - ``Y = !((A1 | A2 | A3) & B1)``
      - 0.37/0.56
      - 6
      - clean
      - clean
-     - 11.16
+     - 3.96
    * - OAI31_KIT
      - ``Y = !((A1 | A2 | A3) & B1)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !((A1 | A2 | A3) & B1)' gives no cell: GATE: the gate assembly draws no cell of 9 to 12 sites (GATE: none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 4.14)``
-     - not drawn
-     - not drawn
-     - 263.86
+     - 9
+     - clean
+     - clean
+     - 24.60
    * - OAI31_DOUBLE
      - ``Y = !((A1 | A2 | A3) & B1)``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'Y = !((A1 | A2 | A3) & B1)' into 14 fingers, which take at least 17 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.92 um here``
+     - ``parameter function = 'Y = !((A1 | A2 | A3) & B1)' gives no cell: GATE: the gate assembly draws no cell at 17, 18 sites, and none of the failures names a pin, which a wider cell gives more places; at 17 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the nmos column of Y at x = 7.17``
      - not drawn
      - not drawn
-     - 0.01
+     - 813.30
    * - OAI221_NARROW
      - ``Y = !((A1 | A2) & (B1 | B2) & C1)``
      - 0.37/0.56
      - 7
      - clean
      - clean
-     - 19.95
+     - 2.42
    * - OAI221_KIT
      - ``Y = !((A1 | A2) & (B1 | B2) & C1)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !((A1 | A2) & (B1 | B2) & C1)' gives no cell: GATE: its strips alone need 13 sites, more than the 12 that are searched``
+     - ``parameter function = 'Y = !((A1 | A2) & (B1 | B2) & C1)' gives no cell: GATE: the gate assembly draws no cell at 13, 14 sites, and none of the failures names a pin, which a wider cell gives more places; at 13 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net n1: no free way from the nmos column of n1 at x = 1.02 to the nmos column of n1 at x = 2.055``
      - not drawn
      - not drawn
-     - 0.19
+     - 298.51
    * - OAI221_DOUBLE
      - ``Y = !((A1 | A2) & (B1 | B2) & C1)``
      - 1.48/2.24
-     - ``parameter wn_ref = 1.48 um folds the function 'Y = !((A1 | A2) & (B1 | B2) & C1)' into 15 fingers, which take at least 18 sites, more than the 12 sites that a gate can have; wn_ref can be at most 1.04 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 18
+     - clean
+     - clean
+     - 11.03
    * - AO21_NARROW
      - ``X = A1 & A2 | B1``
      - 0.37/0.56
-     - 8
+     - 7
      - clean
      - clean
-     - 162.94
+     - 16.29
    * - AO21_KIT
      - ``X = A1 & A2 | B1``
      - 0.74/1.12
-     - ``parameter function = 'X = A1 & A2 | B1' gives no cell: GATE: the gate assembly draws no cell of 10 to 12 sites (GATE: none of the 60 net orders tried wires every net, and the first stopped at net X_n: no free way from the nmos column of X_n at x = 1.32 to the nmos column of X_n at x = 2.88)``
+     - ``parameter function = 'X = A1 & A2 | B1' gives no cell: GATE: the gate assembly draws no cell at 10, 11 sites, and none of the failures names a pin, which a wider cell gives more places; at 10 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net X_n: no free way from the nmos column of X_n at x = 0.84 to the nmos column of X_n at x = 2.4``
      - not drawn
      - not drawn
-     - 203.91
+     - 163.99
    * - AO21_DOUBLE
      - ``X = A1 & A2 | B1``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'X = A1 & A2 | B1' into 11 fingers, which take at least 15 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.92 um here``
+     - ``parameter function = 'X = A1 & A2 | B1' gives no cell: GATE: the gate assembly draws no cell at 15, 16 sites, and none of the failures names a pin, which a wider cell gives more places; at 15 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net X_n: no free way from the nmos column of X_n at x = 0.525 to the nmos column of X_n at x = 1.545``
      - not drawn
      - not drawn
-     - 0.01
+     - 869.50
    * - OA21_NARROW
      - ``X = (A1 | A2) & B1``
      - 0.37/0.56
-     - 8
+     - 7
      - clean
      - clean
-     - 93.52
+     - 16.12
    * - OA21_KIT
      - ``X = (A1 | A2) & B1``
      - 0.74/1.12
      - 9
      - clean
      - clean
-     - 36.00
+     - 3.88
    * - OA21_DOUBLE
      - ``X = (A1 | A2) & B1``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'X = (A1 | A2) & B1' into 10 fingers, which take at least 14 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.92 um here``
-     - not drawn
-     - not drawn
-     - 0.01
+     - 15
+     - clean
+     - clean
+     - 258.43
    * - LECT1_NARROW
      - ``Y = !(A | B | C & D)``
      - 0.37/0.56
      - 6
      - clean
      - clean
-     - 8.04
+     - 1.69
    * - LECT1_KIT
      - ``Y = !(A | B | C & D)``
      - 0.74/1.12
-     - ``parameter function = 'Y = !(A | B | C & D)' gives no cell: GATE: the gate assembly draws no cell of 10 to 12 sites (GATE: none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 1.32)``
+     - ``parameter function = 'Y = !(A | B | C & D)' gives no cell: GATE: the gate assembly draws no cell at 10, 11 sites, and none of the failures names a pin, which a wider cell gives more places; at 10 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 0.84``
      - not drawn
      - not drawn
-     - 163.45
+     - 99.76
    * - LECT1_DOUBLE
      - ``Y = !(A | B | C & D)``
      - 1.48/2.24
-     - ``parameter wp_ref = 2.24 um folds the function 'Y = !(A | B | C & D)' into 16 fingers, which take at least 19 sites, more than the 12 sites that a gate can have; wp_ref can be at most 1.28 um here``
+     - ``parameter function = 'Y = !(A | B | C & D)' gives no cell: GATE: the gate assembly draws no cell at 19, 20 sites, and none of the failures names a pin, which a wider cell gives more places; at 19 sites, the least that holds its strips, none of the 60 net orders tried wires every net, and the first stopped at net Y: no free way to the pmos column of Y at x = 0.96``
      - not drawn
      - not drawn
-     - 0.01
+     - 1063.51

@@ -172,13 +172,14 @@ NOR4 at those widths, in 26 sites.
 
 The builder does not find a wiring for every plan. The design note "Gate assembly coverage" gives, for each
 function and width of the coverage list, the sites or the failure, and every combination that is not drawn or not
-clean is a listed miss under ``plan:gate:wiring`` in ``signoff/pending``. In most of the misses the first net
-order stops while it joins two columns of an inner net of a folded stack (n1 or p1) with an output column between
-them. AOI21 at the kit's widths shows why: its NMOS strip reads n1, Y, n1 from the left, and Y must also reach the
+clean is a listed miss under ``plan:gate:wiring`` in ``signoff/pending``. In 10 of the 19 misses of the run of
+00612ed, the first net order stops while it joins two columns of an inner net of a folded stack (n1, p1 or X_n)
+with an output column between them, and in the other 9 while it takes Y to a column of the other strip. AOI21 at the kit's widths shows why: its NMOS strip reads n1, Y, n1 from the left, and Y must also reach the
 PMOS strip, so the join of n1 and the way of Y would cross in Metal1 whatever the router chooses. Such cells need
 another gate order from the planner (both copies of a folded chain with inner nets of their own), which it does
 not make yet. ``Y = !((A | B) & (C | D) | E)``, whose plan is kept in
-``tests/cases/gate_unwirable.json``, is still not wired at 14 sites with every technique. The cells of the library
+``tests/cases/gate_unwirable.json``, was still not wired at 14 sites with every technique in a run on 2026-12-20,
+before the contact spacing check. The cells of the library
 and the test cells below are wired.
 
 Checks
