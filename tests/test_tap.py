@@ -104,6 +104,34 @@ def test_tap_ties(tap_gds):
     assert tie_faults(tap_gds) == []
 
 
+def top_band(path, depth):
+    """The part of the slice's top edge, depth um deep, that pSD covers, as (x0, x1) spans in um."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    box = top.dbbox()
+    height = 5.04
+    band = db.Region(db.DBox(0, height - depth, box.right - 0.24, height).to_itype(layout.dbu))
+    covered = (db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["psd"]))) & band).merged()
+    return [(round(poly.bbox().left * layout.dbu, 3), round(poly.bbox().right * layout.dbu, 3),
+             round(poly.bbox().height() * layout.dbu, 3)) for poly in covered.each()]
+
+
+def test_tap_psd_runs_along_its_vdd_edge(tap_gds):
+    # the logic cells' pSD reaches their top corners, so a slice without it there leaves a point contact of pSD
+    # between two logic cells set diagonally across a VDD rail
+    assert top_band(tap_gds, 0.31) == [(0.0, 0.96, 0.31)]
+
+
+def test_tap_psd_band_missing_is_seen(tap_gds, tmp_path):
+    def drop_band(layout, cell):
+        psd = layout.layer(*LAYERS["psd"])
+        kept = db.Region(cell.shapes(psd)) - db.Region(db.DBox(0, 4.3, 0.96, 5.04).to_itype(layout.dbu))
+        cell.shapes(psd).clear()
+        cell.shapes(psd).insert(kept)
+    assert top_band(edited(tap_gds, tmp_path / "TAP.gds", drop_band), 0.31) == []
+
+
 def test_tap_reaches_its_own_diffusion(tap_gds):
     found = ties(tap_gds)
     assert found["VNW"][1:] == (True, False)

@@ -379,7 +379,8 @@ def tap_shapes(sites):
         raise LayoutError(f"parameter width = {sites} sites is below the tap's {t['tap.sites']}")
     width, shapes = frame_shapes(sites, with_psd=False)
     height, margin, half = t["cell.height"], t["tap.side_margin"], rules["Cnt.a"] / 2
-    shapes.update({"Activ": [], "Cont": [], "pSD": [], "Via1": [], "Metal2": [], "Via2": [], "Metal3": [], "Via3": [], "Metal4": []})
+    shapes.update({"Activ": [], "Cont": [], "pSD": [(0, t["tap.psd_bottom"], width, height)], "Via1": [], "Metal2": [],
+                   "Via2": [], "Metal3": [], "Via3": [], "Metal4": []})
     straps = {}
     for net, low, high, column in (("VNW", t["tap.ntap_bottom"], t["tap.ntap_top"], t["tap.vnw_column"]),
                                    ("VSUB", t["tap.ptap_bottom"], t["tap.ptap_top"], t["tap.vsub_column"])):
