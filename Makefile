@@ -44,7 +44,7 @@ build/template.json: laneslice/template.py laneslice/template.toml build/rules.j
 
 # gate order, sizing and folding of each cell, which the CDL and the layout follow
 plan: $(PLANS)
-build/plan/%.json: laneslice/plan.py laneslice/table.py laneslice/networks.py laneslice/euler.py laneslice/logic.py laneslice/cells.toml build/template.json
+build/plan/%.json: laneslice/plan.py laneslice/table.py laneslice/networks.py laneslice/euler.py laneslice/logic.py laneslice/netlist.py laneslice/cells.toml $(wildcard laneslice/netlists/*.cdl) build/template.json
 	$(PYTHON) -m laneslice.plan build/template.json build/plan $*
 
 cdl: $(CDL)
@@ -203,8 +203,9 @@ proof:
 	$(PYTHON) -m laneslice.proof rtl/comparator.v flow/comparator/comparator_cells.v verilog
 
 # Datasheets of the logic cells beside their kit cells, with the Elmore estimate of every arc, input capacitance and
-# leakage from our committed Liberty and the kit's at the same corners, and the design note's table of estimates, a
-# documentation target that make check leaves out. signoff
+# leakage from our committed Liberty and the kit's at the same corners, and the design note's table of estimates, and
+# TIE's beside the kit's two tie cells with the output resistance of benches/tie_resistance.sp, a documentation
+# target that make check leaves out. signoff
 # sim exits 1 when a row of the bench is missed (peak_idd_wins is), so only a higher status stops here, and the
 # generator refuses a run that left a figure out.
 DATASHEET_LOADS := 2f,5f,10f,23.4f,50f,100f
@@ -223,6 +224,8 @@ datasheets: $(GDS) $(PLANS) $(EXTRACTED) $(CORNERS:%=lib/laneslice_%.lib) lef/la
 	$(PYTHON) -m laneslice.datasheet $(foreach corner,$(CORNERS),--run $(corner)=build/datasheets/$(corner) --lib $(corner)=lib/laneslice_$(corner).lib) \
 		$(DATASHEET_KIT_LIBS:%=--kit-lib %) --site lef/laneslice_site.lef --areas build/datasheets/lvs/report.json \
 		--nominal $(DATASHEET_NOMINAL) --out doc/datasheets --elmore-table doc/elmore_estimates.rst
+	$(PYTHON) -m laneslice.tie_datasheet --areas build/datasheets/lvs/report.json --run build/datasheets/tie \
+		$(foreach corner,$(CORNERS),--lib $(corner)=lib/laneslice_$(corner).lib) $(DATASHEET_KIT_LIBS:%=--kit-lib %) --out doc/datasheets
 
 test: library cases block build/extracted/ACT_NAND2.spice
 	$(PYTHON) -m pytest -q tests

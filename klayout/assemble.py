@@ -17,13 +17,17 @@ from laneslice_pcells.geometry import LayoutError, boxes_to_cell, build_folder, 
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def logic(layout, cell, name, entry):
-    """A logic cell drawn from its plan by the gate assembly."""
+def read_plan(name):
     path = Path(plans if "plans" in globals() else build_folder() / "plan") / f"{name}.json"
     try:
-        plan = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise LayoutError(f"{name}: no readable plan at {path} ({error}); run make plan first") from None
+
+
+def logic(layout, cell, name, entry):
+    """A logic cell drawn from its plan by the gate assembly."""
+    plan = read_plan(name)
     if "sites" in entry:
         width, shapes, labels = layout_cell(plan, entry["sites"])
     else:
@@ -52,6 +56,20 @@ def fill(layout, cell, name, entry):
     return width
 
 
+def constant(layout, cell, name, entry):
+    """A cell with a committed netlist, whose two strips the planner read from it, drawn by the gate assembly."""
+    plan = read_plan(name)
+    if "drawing" not in plan:
+        raise LayoutError(f"{name}: its plan holds no strips of its netlist; run make plan again")
+    gates = {"cell": name, "pins": plan["pins"], "strips": "rails", "stages": [plan["drawing"]]}
+    width, shapes, labels = layout_cell(gates, entry["sites"])
+    boxes_to_cell(cell, layout, shapes)
+    for layer, text, x, y in labels:
+        label(cell, layout, layer, text, x, y)
+    rail_pins(cell, layout, width)
+    return width
+
+
 # cells with a fixed netlist, drawn by their LEF class
 DRAWINGS = {"CORE WELLTAP": tap, "CORE SPACER": fill}
 
@@ -59,6 +77,8 @@ DRAWINGS = {"CORE WELLTAP": tap, "CORE SPACER": fill}
 def drawing(name, entry):
     if not cell_table.fixed(entry):
         return logic
+    if cell_table.constant(entry):
+        return constant
     if entry["class"] not in DRAWINGS:
         raise LayoutError(f"cell {name} has a fixed netlist and class {entry['class']!r}, which assemble.py cannot draw")
     return DRAWINGS[entry["class"]]

@@ -1,7 +1,8 @@
 """CDL of each cell, written from its folded plan (build/plan/CELL.json), never from the layout.
 
 Every cell has four supply ports: VDD and VSS on the rails, VNW on the PMOS bulk and VSUB on the NMOS bulk. Each
-finger is a device of its own, in strip order, with its drain on the net nearer the stage's output.
+finger is a device of its own, in strip order, with its drain on the net nearer the stage's output. A cell with a
+committed netlist (TIE) gets that netlist's subcircuit as the planner read and checked it.
 """
 
 import json
@@ -53,7 +54,12 @@ def main(argv=None):
                 raise CdlError(f"plan {path} cannot be read: {error}") from None
             if not isinstance(plan, dict) or "cell" not in plan:
                 raise CdlError(f"plan {path} names no cell")
-            texts[plan["cell"]] = f"* {plan['cell']}: written by make cdl (laneslice.cdl) from {path.name}\n" + netlist(plan)
+            if "subckt" in plan:
+                if not isinstance(plan["subckt"], str) or not plan["subckt"].startswith(f".SUBCKT {plan['cell']} "):
+                    raise CdlError(f"plan {path} holds no .SUBCKT {plan['cell']} of its netlist")
+                texts[plan["cell"]] = f"* {plan['cell']}: copied by make cdl (laneslice.cdl) from {plan.get('netlist', '?')}\n" + plan["subckt"]
+            else:
+                texts[plan["cell"]] = f"* {plan['cell']}: written by make cdl (laneslice.cdl) from {path.name}\n" + netlist(plan)
     except CdlError as error:
         print(f"cdl: {error}", file=sys.stderr)
         return 1

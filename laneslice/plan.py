@@ -12,7 +12,7 @@ from pathlib import Path
 
 import networkx as nx
 
-from . import euler, networks, table as cell_table
+from . import euler, netlist as fixed_netlist, networks, table as cell_table
 from .logic import LogicError
 
 SUPPLIES = ["VDD", "VSS", "VNW", "VSUB"]
@@ -139,9 +139,27 @@ def given_order(name, entry, inputs, stages):
     return order
 
 
+def netlisted(name, entry):
+    """The plan of a cell with a committed netlist: the netlist itself and the strips that the gate assembly draws."""
+    path = fixed_netlist.path_of(entry)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlanError(f"cell {name}: its netlist {entry['netlist']} cannot be read: {error}") from None
+    try:
+        subckt, devices = fixed_netlist.read(text, name, ports(name, entry), f"the netlist {entry['netlist']}")
+        drawing = fixed_netlist.drawing(devices, name, entry["pins"])
+    except fixed_netlist.NetlistError as error:
+        raise PlanError(str(error)) from None
+    return {"fixed": True, "netlist": entry["netlist"], "constants": entry["constants"], "subckt": subckt, "stages": [],
+            "drawing": drawing}
+
+
 def plan_cell(name, entry, table, limits):
     """The plan of one cell table entry, as a dictionary ready for JSON."""
     base = {"cell": name, "function": entry.get("function", ""), "pins": entry.get("pins", {}), "ports": ports(name, entry)}
+    if cell_table.constant(entry):
+        return base | netlisted(name, entry)
     if cell_table.fixed(entry):
         return base | {"fixed": True, "stages": []}
     reference = table.get(REFERENCE, {})

@@ -1,9 +1,10 @@
 """The cell table's reader, for the planner, the characteriser, klayout/assemble.py and the Makefile.
 
 It needs no package beyond Python's own, so the system Python that klayout -zz embeds can import it. A cell with
-an empty function and a LEF class has a fixed netlist (TAP, FILL) and is drawn `sites` wide; every other cell is
-planned from its function and drawn `sites` wide, or where the table gives no sites, as narrow as the gate assembly
-can draw it.
+an empty function and a LEF class has a fixed netlist (TAP, FILL) and is drawn by its class `sites` wide. A cell with
+a `netlist` has a committed netlist with constant outputs (TIE), which the gate assembly draws `sites` wide from
+the netlist's two strips. Every other cell is planned from its function and drawn `sites` wide, or where the table
+gives no sites, as narrow as the gate assembly can draw it.
 
 python3 -m laneslice.table cells          the cells that make builds
 python3 -m laneslice.table class CELL     its LEF class
@@ -41,8 +42,12 @@ def read(path=CELLS):
         kind = entry.get("class")
         if kind is not None and (not isinstance(kind, str) or not kind.strip()):
             raise TableError(f"cell table {path}: cell {name} has class = {kind!r}, which is no LEF class")
-        if not function.strip() and kind is None:
+        if "netlist" in entry:
+            constant_entry(path, name, entry)
+        elif not function.strip() and kind is None:
             raise TableError(f"cell table {path}: cell {name} has neither a function nor, for a fixed netlist, a class")
+        elif "constants" in entry:
+            raise TableError(f"cell table {path}: cell {name} gives constants and no netlist that drives them")
         sites = entry.get("sites")
         if sites is not None and (isinstance(sites, bool) or not isinstance(sites, int) or sites < 1):
             raise TableError(f"cell table {path}: cell {name} has sites = {sites!r}, which is no whole number of sites")
@@ -54,9 +59,39 @@ def read(path=CELLS):
     return table
 
 
+def constant_entry(path, name, entry):
+    """Refuses a garbled entry of a cell with a committed netlist: every pin an output with the constant 0 or 1."""
+    netlist = entry["netlist"]
+    if not isinstance(netlist, str) or not netlist.strip():
+        raise TableError(f"cell table {path}: cell {name} has netlist = {netlist!r}, which is no file name")
+    if entry.get("function", "").strip():
+        raise TableError(f"cell table {path}: cell {name} has both a function and a netlist; a netlist cell's outputs are "
+                         f"its constants")
+    pins, constants = entry.get("pins"), entry.get("constants")
+    if not isinstance(pins, dict) or not pins:
+        raise TableError(f"cell table {path}: cell {name} has a netlist and no pins")
+    if inputs := [pin for pin, kind in pins.items() if kind != "output"]:
+        raise TableError(f"cell table {path}: cell {name} has a netlist, and its pin {inputs[0]} is {pins[inputs[0]]!r}; "
+                         f"a netlist cell has outputs only")
+    if not isinstance(constants, dict):
+        raise TableError(f"cell table {path}: cell {name} has a netlist and no constants = {{ PIN = \"1\" or \"0\" }}")
+    for pin, value in constants.items():
+        if pin not in pins:
+            raise TableError(f"cell table {path}: cell {name} gives a constant for {pin}, which is no pin")
+        if value not in ("0", "1"):
+            raise TableError(f"cell table {path}: cell {name} has constant {pin} = {value!r}, neither \"0\" nor \"1\"")
+    if missing := [pin for pin in pins if pin not in constants]:
+        raise TableError(f"cell table {path}: cell {name} gives no constant for its output {missing[0]}")
+
+
 def fixed(entry):
     """Whether the cell has a fixed netlist rather than one planned from its function."""
-    return not entry.get("function", "").strip() and "class" in entry
+    return not entry.get("function", "").strip() and ("class" in entry or "netlist" in entry)
+
+
+def constant(entry):
+    """Whether the cell is drawn from a committed netlist and its outputs are constants."""
+    return "netlist" in entry
 
 
 def central(entry):

@@ -108,7 +108,7 @@ def test_fixed_cells_from_the_table_alone():
     assert bodies == {"INV_X2": ["VNW:power", "VSUB:ground"], "FILL_X2": ["VNW:power", "VSUB:ground"], "TAP_X3": [],
                       "DECAP_X2": ["VNW:power", "VSUB:ground"]}
     library = cell_table.read()
-    assert [name for name, entry in library.items() if cell_table.fixed(entry)] == ["FILL", "TAP"]
+    assert [name for name, entry in library.items() if cell_table.fixed(entry)] == ["FILL", "TAP", "TIE"]
 
 
 @pytest.mark.parametrize("old, new, words", [

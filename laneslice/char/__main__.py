@@ -2,7 +2,8 @@
 
 The corners run side by side, one ngspice session each in its own run folder. A first round fills the kit's
 7 x 7 grid and probes the midpoints along its edges; where a probe shows a bend, a second round adds that
-input transition or load to the grid of the cell at every corner.
+input transition or load to the grid of the cell at every corner. A cell with constant outputs (TIE) has no arc,
+and only its leakage is simulated, at an operating point of its own session.
 """
 
 import argparse
@@ -151,6 +152,41 @@ def logic_cells(names, table, netlists, bias, default_bias):
     return found
 
 
+def constant_cells(names, table, netlists, bias, default_bias):
+    """[(cell, {pin: "0" or "1"}, bias)] of the cells with constant outputs."""
+    found = []
+    for name in names:
+        entry = table.get(name)
+        if entry is None:
+            raise CharError(f"{name} is not in the cell table")
+        if not cell_table.constant(entry):
+            continue
+        constants = entry["constants"]
+        netlist = Path(netlists) / f"{name}.spice"
+        ports = session.subckt_ports(netlist, name)
+        if missing := [pin for pin in constants if pin not in ports]:
+            raise CharError(f"{name}: the netlist has no port {', '.join(missing)}")
+        found.append((session.Cell(name, netlist, ports, [], list(constants)[0], {}), constants, bias.get(name, default_bias)))
+    return found
+
+
+def constant_leakage(corner, cells, folder, progress):
+    """{cell: watts} of the cells with constant outputs at one corner, each from one operating point with its
+    outputs open."""
+    if not cells:
+        return {}
+    held = [dataclasses.replace(cell, fixed=port_levels(cell.ports, list(constants), bias, corner.vdd)) for cell, constants, bias in cells]
+    rest = session.Rest(("rest", ()), ())
+    log = session.run(folder, corner, held, {cell.name: [rest] for cell in held}, KIT, progress)
+    found = {}
+    for cell in held:
+        try:
+            found[cell.name] = tables.leakage(session.read_rest(log, cell, 0), cell, {}, corner.vdd)
+        except MeasureError as error:
+            raise CharError(f"{cell.name} at {corner.name}, leakage: {error}") from None
+    return found
+
+
 def run_round(corner, cells, plans, folder, progress, accuracy="production"):
     """{cell: {trial key: figures}} and {cell: [(state, watts)]} of one session.
 
@@ -261,6 +297,7 @@ def main(argv=None):
         table = cell_table.read(args.table)
         template = json.loads(Path(args.template).read_text())
         cells = logic_cells(args.cells, table, args.netlists, bias, default_bias)
+        constant = constant_cells(args.cells, table, args.netlists, bias, default_bias)
         slews = [value * 1e-9 for value in tables.SLEWS]
         loads = [value * 1e-12 for value in tables.LOADS]
         grids = {cell.name: (slews, loads) for cell, _, _ in cells}
@@ -291,8 +328,11 @@ def main(argv=None):
             bent = [entry for entry in cells if entry[0].name in added]
             second = in_parallel(corners, lambda corner: run_round(corner, bent, added, Path(args.run) / corner.name / "bends", print, args.accuracy))
 
+        leaks = in_parallel(corners, lambda corner: constant_leakage(corner, constant, Path(args.run) / corner.name / "constant", print))
+
         # Liberty
-        physical = [(name, cell_area(name, table[name], template, args.gds)) for name in args.cells if cell_table.fixed(table[name])]
+        physical = [(name, cell_area(name, table[name], template, args.gds)) for name in args.cells
+                    if cell_table.fixed(table[name]) and not cell_table.constant(table[name])]
         areas = {cell.name: cell_area(cell.name, table[cell.name], template, args.gds) for cell, _, _ in cells}
         for corner in corners:
             models = []
@@ -307,7 +347,9 @@ def main(argv=None):
                                "inputs": tables.capacitance(function.arcs(), results, *grid, corner.vdd),
                                "slews": grid[0], "loads": grid[1], "arcs": arcs, "leakage": leakage})
             path = Path(args.out) / f"{args.name}_{corner.name}.lib"
-            group = liberty.library(f"{args.name}_{corner.name}", corner, models, physical)
+            ties = [{"name": cell.name, "area": cell_area(cell.name, table[cell.name], template, args.gds), "constants": constants,
+                     "leakage": leaks[corner.name][cell.name]} for cell, constants, _ in constant]
+            group = liberty.library(f"{args.name}_{corner.name}", corner, models, physical, ties)
             liberty.write(path, group, corner, "python -m laneslice.char from the netlists of signoff extract")
             print(f"char: wrote {path}")
     except (CharError, cell_table.TableError, session.SessionError, liberty.LibertyError, MeasureError, FunctionError, OSError, KeyError,

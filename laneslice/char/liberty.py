@@ -84,12 +84,20 @@ def logic_cell(model, templates):
     return group("cell", [model["name"]], attributes, [*leakage, *pg_pins(), *pins])
 
 
+def constant_cell(model):
+    """model: name, area, constants {pin: "0" or "1"}, leakage W. Each output is a tie, with no arc."""
+    pins = [signal_pin(pin, [("direction", "output"), ("function", EscapedString(value))]) for pin, value in model["constants"].items()]
+    return group("cell", [model["name"]], [("area", rounded(model["area"])), ("cell_leakage_power", rounded(model["leakage"] * PW))],
+                 [*pg_pins(), *pins])
+
+
 def physical_cell(name, area):
     return group("cell", [name], [("area", rounded(area)), ("dont_touch", "true"), ("dont_use", "true")], pg_pins())
 
 
-def library(name, corner, logic, physical):
-    """The library group of one corner: logic is [model], physical is [(name, area)]."""
+def library(name, corner, logic, physical, constant=()):
+    """The library group of one corner: logic is [model], physical is [(name, area)], constant is [model] of
+    constant_cell."""
     templates, lines = {}, []
     for model in logic:
         key = (tuple(model["slews"]), tuple(model["loads"]))
@@ -115,6 +123,7 @@ def library(name, corner, logic, physical):
     ]
     conditions = group("operating_conditions", [name], [("process", 1), ("temperature", corner.temp), ("voltage", corner.vdd)])
     cells = [logic_cell(model, templates) for model in logic] + [physical_cell(*entry) for entry in physical]
+    cells += [constant_cell(model) for model in constant]
     return group("library", [name], attributes, [conditions, *lines, *cells])
 
 

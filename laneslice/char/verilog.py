@@ -14,6 +14,7 @@ from sympy.logic import boolalg
 from . import liberty
 
 SLEW_NS, LOAD_PF = 0.0966, 0.0234  # the kit comparison point
+CONSTANTS = ("0", "1")
 
 
 class VerilogError(ValueError):
@@ -69,14 +70,21 @@ def module(cell, source):
         if function is None:
             raise VerilogError(f"{name}: output {pin} has no function")
         lines.append(f"  assign {pin} = {expression(str(function.value))};")
-        for timing in pins[pin].get_groups("timing"):
+        timings = pins[pin].get_groups("timing")
+        # a tie's output has no arc, and one that has an arc is no tie
+        if str(function.value).strip() in CONSTANTS:
+            if timings:
+                raise VerilogError(f"{name}: output {pin} is the constant {function.value} and has a timing arc")
+            continue
+        before = len(paths)
+        for timing in timings:
             if timing.get("when") is not None:
                 continue
             related = str(timing["related_pin"].value)
             rise, fall = lookup(timing, "cell_rise"), lookup(timing, "cell_fall")
             paths.append(f"    ({related} => {pin}) = ({rise:.3f}, {fall:.3f});")
-    if outputs and not paths:
-        raise VerilogError(f"{name} has outputs and no timing arc")
+        if len(paths) == before:
+            raise VerilogError(f"{name}: output {pin} has no timing arc")
     if paths:
         lines += ["  specify", *paths, "  endspecify"]
     lines += ["endmodule", "`endcelldefine"]
