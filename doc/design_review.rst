@@ -232,10 +232,27 @@ and the part is listed in ``signoff/pending``.
      - high
      - TIE has no way through the build: ``klayout/assemble.py`` draws only the tap and fill classes, the CDL writer
        takes devices from plan stages only, and the Liberty writer makes a fixed cell a physical cell.
-     - A third kind of table entry, a fixed netlist with constant outputs, with its own CDL, drawing, Liberty pins,
-       Verilog and datasheet.
-     - Not built yet. TIE through every check of ``signoff run`` will carry it (``plan:cell:TIE`` in
-       ``signoff/pending``).
+     - A third kind of table entry: ``netlist`` names a committed netlist and ``constants`` gives each output pin
+       "1" or "0", and ``laneslice/table.py`` refuses a garbled entry. The planner reads the netlist
+       (``laneslice/netlist.py``), refuses a gate on a supply, and takes each kind's devices in netlist order as one
+       strip, so that the gate assembly draws TIE with its own strips and router in 4 sites (9.6768 um2 against
+       14.5152 um2 for the kit's two tie cells). ``make cdl`` copies the netlist's subcircuit, the characteriser
+       simulates the leakage with the outputs open, the Liberty gives L_HI and L_LO their functions with no arc and
+       no ``dont_use``, the Verilog assigns the constants without a ``specify`` block, the kit bench leaves TIE out,
+       and ``laneslice/tie_datasheet.py`` writes its datasheet with each output's resistance from
+       ``benches/tie_resistance.sp``. FILL and TAP keep their drawing by class, and their GDS, CDL, LEF, Liberty
+       and Verilog came out of ``make views`` unchanged.
+     - ``signoff run signoff/laneslice.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,rebuilt``
+       on 2026-12-21: drc, lvs, pex, lef, original, logic (both outputs at tt and ss, Liberty and Verilog),
+       liberty and rebuilt pass for TIE. arcs passes and notes that TIE has no arc, so it compares no leakage of
+       TIE. abutment fails on a pSD corner where TIE and NAND4 meet two TAPs across a shared VDD rail, because TAP
+       has no pSD at its rails while every logic cell's pSD band reaches its top corners, as TIE's does (a listed
+       miss in ``signoff/pending``). routed and faults
+       were not run. ``tests/test_tie.py`` covers the entry's refusals, the netlist reader's (a width just below
+       Act.a, off the grid, a gate on a supply, strips that do not line up), the plan, CDL, Liberty and Verilog,
+       the leakage of the extracted cell at tt and ss against the bench's supply current at rest (refused past a
+       factor of 1.35, in either order), the output resistance against a second simulation of the output devices
+       alone (within 15% at tt and ss), and the datasheet generator on stand-in figures.
    * - R23
      - high
      - ``kit_compare.wins`` sums over every logic cell with a kit cell, so once NAND3 and NOR3 are benched a

@@ -24,18 +24,23 @@ analog block shares.
 | NOR3 | Y = !(A \| B \| C) | 5 | 12.096 | sg13g2_nor3_1 | 9.072 | 1.33 |
 | TAP | ties VNW and VSUB, no logic | 2 | 4.8384 | none | | |
 | FILL | rails and wells across a gap, no device | 1 | 2.4192 | sg13g2_fill_1 | 1.8144 | 1.33 |
+| TIE | L_HI = 1, L_LO = 0 | 4 | 9.6768 | sg13g2_tiehi + sg13g2_tielo | 14.5152 | 0.67 |
 
 Our areas are the figures `CELL.area_um2` of `signoff run signoff/laneslice.toml` on 2026-12-19 (NAND3 and NOR3
-on 2026-12-20), and the kit's
-are the `area` of its typical Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`). Every cell has its layout, CDL, LEF,
+on 2026-12-20, TIE on 2026-12-21), and the kit's
+are the `area` of its typical Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`), for TIE the sum of its two tie cells.
+Every cell has its layout, CDL, LEF,
 Liberty at tt and ss, and Verilog; the Liberty and Verilog of TAP and FILL hold no signal pin, and TAP's bench
-`tap_isolation` stands in for logic and arcs. The second wave of cells is listed in `signoff/pending` until it is built.
+`tap_isolation` stands in for logic and arcs. TIE's outputs are constants with no timing arc, and its Liberty
+gives their functions and its leakage. The second wave of cells is listed in `signoff/pending` until it is built.
 
 Every reader of the cell table `laneslice/cells.toml` (the planner, the characteriser, `klayout/assemble.py` and
 the Makefile) goes through `laneslice/table.py`. A cell with an empty function and a LEF class has a fixed
 netlist, and `klayout/assemble.py` draws it by its class (`CORE WELLTAP` as the tap slice, `CORE SPACER` as a
-fill). The supplies are the supply pins drawn on metal (VDD and VSS unless the entry says otherwise), and VNW or
-VSUB left out of them gets a LEF pin without geometry, so that the LEF of every cell has the ports of its CDL.
+fill). A cell with a `netlist` key is a committed netlist with constant outputs (TIE), which the gate assembly draws
+from the netlist's two strips. The supplies are the supply pins drawn on metal (VDD and VSS unless the entry says
+otherwise), and VNW or VSUB left out of them gets a LEF pin without geometry, so that the LEF of every cell has the
+ports of its CDL.
 
 ### Adding a cell
 
@@ -52,6 +57,26 @@ narrow as the gate assembly can wire it, and with it a width too narrow for the 
 least width that holds them. A cell with a fixed netlist must give `sites`, and may add keys of its signoff
 `[[cell]]` entry in a `signoff` table (TAP names its bench there). The comment at the top of the table describes
 the keys that choose the gate order (`active`, `order`, `share_output`, `strips`).
+
+A cell whose outputs are constants, such as TIE, is written as its netlist instead of a function:
+
+    [TIE]
+    netlist = "laneslice/netlists/TIE.cdl"
+    kit_cell = "sg13g2_tiehi sg13g2_tielo"
+    sites = 4
+    pins = { L_HI = "output", L_LO = "output" }
+    constants = { L_HI = "1", L_LO = "0" }
+
+The netlist (a path from the repository's root) holds one `.SUBCKT` with the ports of the entry in the usual
+order (the pins, then VDD, VSS, VNW and VSUB), and one line for each device, `sg13_lv_nmos` on VSUB and
+`sg13_lv_pmos` on VNW, at l = 0.13 um with ng and m of 1. The planner reads it and refuses a gate on a supply. The
+NMOS devices, in the order of the netlist, must form one unbroken strip, the PMOS devices another, and both strips
+must have the same gates in the same order, since the gate assembly draws each gate column as one poly. Every pin
+is an output with the constant "1" or "0", and the entry must give `sites`. `make cdl` copies the netlist's
+subcircuit, the characteriser simulates its leakage with the outputs open, and the Liberty gives each output its
+function and no arc. Its LEF class is `CORE`: LEF's `CORE TIEHIGH` and `CORE TIELOW` each name one constant, and a
+cell with both outputs is neither. The kit bench leaves such a cell out, and `make datasheets` writes its own
+datasheet.
 
 Then, in this order:
 
@@ -126,7 +151,7 @@ On a fresh machine, two commands:
 | `make platform`, `make block` | the ORFS platform of our cells in `build/platform/laneslice`, and the comparator placed and routed in `build/block` (the design note "The comparator block" in `doc/`), which signoff's routed check judges |
 | `make block-gds` | the block's GDS streamed again from the routed database with the cells' GDS as now built, without routing again |
 | `make picture` | `doc/comparator.png`, the routed block rendered by KLayout |
-| `make datasheets` | `doc/datasheets/CELL.rst` and `CELL.png` of each logic cell beside its kit cell, from `signoff sim` of the bench `kit_compare` over a sweep of loads at tt and ss, led by a summary of every arc's delay and its margin against the kit cell, with input capacitance and leakage from the committed Liberty and the kit's at the same corners, the Elmore estimate of every arc (`laneslice/elmore.py`) and the design note's table of estimates `doc/elmore_estimates.rst` (not part of `make check`) |
+| `make datasheets` | `doc/datasheets/TIE.rst` (its area and leakage beside the kit's two tie cells, and each output's resistance to its rail from `benches/tie_resistance.sp`), and `doc/datasheets/CELL.rst` and `CELL.png` of each logic cell beside its kit cell, from `signoff sim` of the bench `kit_compare` over a sweep of loads at tt and ss, led by a summary of every arc's delay and its margin against the kit cell, with input capacitance and leakage from the committed Liberty and the kit's at the same corners, the Elmore estimate of every arc (`laneslice/elmore.py`) and the design note's table of estimates `doc/elmore_estimates.rst` (not part of `make check`) |
 | `make cases` | the test cells of the gate assembly (`tests/cases/cells_cases.toml`) into `build/cases/`, which `signoff run signoff/cases.toml --only drc,lvs` judges in `make check` |
 | `make coverage` | `doc/coverage.rst`: the gate assembly's coverage score, every combination of `tests/cases/coverage.toml` placed through the `gate` PCell and judged by drc and lvs (not part of `make check`) |
 | `make activity` | `doc/activity_figures.rst`: the activity model against ngspice on a NAND2 test cell, and the two input orders of a NAND4 test cell under random inputs (the design note "Activity and input order"; not part of `make check`) |
@@ -139,14 +164,15 @@ the build stops on a value that breaks one.
 
 | path | holds |
 |---|---|
-| `laneslice/` | rules, template, cell table, the planner (`logic`, `networks`, `euler`, `plan`), CDL and site writers, the Elmore estimate, the activity model and its study (`elmore`, `activity`, `activity_study`), the datasheet generator and the gate assembly's coverage score (`coverage`) |
+| `laneslice/` | rules, template, cell table, the planner (`logic`, `networks`, `euler`, `plan`), CDL and site writers, the reader of a committed netlist (`netlist`), the Elmore estimate, the activity model and its study (`elmore`, `activity`, `activity_study`), the datasheet generator and TIE's (`tie_datasheet`), and the gate assembly's coverage score (`coverage`) |
 | `laneslice/char/` | the characteriser, the Liberty and Verilog writers and a Liberty comparison |
 | `klayout/python/laneslice_pcells/`, `klayout/pymacros/` | the PCell library `laneslice` (`mos_strip`, `tap`, `gate`), the gate assembly and its router, and the autorun macro |
 | `klayout/assemble.py`, `klayout/picture.py`, `klayout/coverage.py` | draws each cell of the table and writes it flat; renders a GDS to a picture; places the combinations of the coverage list through the `gate` PCell |
 | `magic/lef.tcl`, `laneslice/lefbody.py` | writes a LEF abstract from a cell's GDS; adds the body pins of a logic cell or FILL |
 | `rtl/`, `flow/comparator/`, `flow/platform/` | the comparator's RTL, its structural netlist and ORFS design, and the files of our ORFS platform |
 | `cells/`, `lef/`, `lib/`, `verilog/` | committed views, refreshed by `make views` |
-| `benches/` | sign-off benches (body supply order, tap isolation, the kit comparison) and the unit resistance bench of the Elmore estimate |
+| `laneslice/netlists/` | the committed netlists of the cells that the table gives by `netlist` (TIE) |
+| `benches/` | sign-off benches (body supply order, tap isolation, the kit comparison), the unit resistance bench of the Elmore estimate and TIE's output resistance bench |
 | `signoff/` | sign-off configuration (`laneslice.toml`, written from the cell table and the fixed part `laneslice.in.toml`), the locked limits and the pending list |
 | `tests/` | pytest, with the inputs that the tests use in `cases/` |
 | `doc/` | design notes and the table of review findings |
@@ -197,7 +223,7 @@ would leave no room for logic between two columns.
 
 | `gate` | default | meaning | limits |
 |---|---|---|---|
-| `cell` | `INV_X1` | logic cell of the cell table, used while `function` is empty | no cell with a fixed netlist (TAP, FILL) |
+| `cell` | `INV_X1` | logic cell of the cell table, used while `function` is empty | no cell with a fixed netlist (TAP, FILL, TIE) |
 | `function` | empty | cell function such as `Y = !(A & B)`, which replaces `cell` | at most 16 inputs, and at most 720 orders of its chains |
 | `wn_ref`, `wp_ref` | empty, the table's or INV_X1's | reference inverter NMOS and PMOS width in um | from Act.a (0.15 um) up to 39 um (NMOS) and 48 um (PMOS), and less for most functions |
 
