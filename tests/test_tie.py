@@ -455,3 +455,51 @@ def test_generator_refuses_a_liberty_leakage_that_the_bench_does_not_give(tmp_pa
                                *liberties(tmp_path, {"tt": 3.2e-11, "ss": 3e-11})])
     assert code == 1 and "TIE at ss: the Liberty gives 30 pW" in capsys.readouterr().err
     assert not (tmp_path / "out" / "TIE.rst").exists()
+
+
+# the drawing
+
+def planned(tmp_path, sites=None, drop_drawing=False):
+    """A table and a plan folder in tmp_path for TIE, with its width or its plan changed."""
+    text = (REPO / "laneslice" / "cells.toml").read_text()
+    if sites is not None:
+        text = text.replace('sites = 4\npins = { L_HI', f'sites = {sites}\npins = {{ L_HI')
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    assert plan.main(["--table", str(path), str(REPO / "build" / "template.json"), str(tmp_path / "plan"), "TIE"]) == 0
+    if drop_drawing:
+        found = json.loads((tmp_path / "plan" / "TIE.json").read_text())
+        del found["drawing"]
+        (tmp_path / "plan" / "TIE.json").write_text(json.dumps(found))
+    return path
+
+
+def test_assemble_draws_tie_from_its_netlist(tmp_path):
+    import klayout.db as db
+    from klayout_run import klayout
+
+    table_path = planned(tmp_path)
+    run = klayout(REPO / "klayout" / "assemble.py", cells="TIE", out=tmp_path / "gds", table=table_path, plans=tmp_path / "plan")
+    assert run.returncode == 0, run.stdout + run.stderr
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "TIE.gds"))
+    cell = layout.top_cell()
+    assert round(cell.dbbox_per_layer(layout.layer(189, 4)).width(), 3) == 1.92
+    labels = {shape.text_string for shape in cell.shapes(layout.layer(8, 25)).each() if shape.is_text()}
+    assert {"L_HI", "L_LO", "VDD", "VSS"} <= labels
+    # two gate columns, each one poly from strip to strip
+    gates = db.Region(cell.begin_shapes_rec(layout.layer(5, 0))).merged()
+    assert sum(1 for polygon in gates.each() if polygon.bbox().height() > 3000) == 2
+
+
+def test_assemble_refuses_tie_too_narrow_or_without_strips(tmp_path):
+    from klayout_run import klayout
+
+    table_path = planned(tmp_path / "narrow", sites=2)
+    run = klayout(REPO / "klayout" / "assemble.py", cells="TIE", out=tmp_path / "gds", table=table_path, plans=tmp_path / "narrow" / "plan")
+    assert run.returncode != 0 and "do not fit in 2 sites" in run.stderr, run.stdout + run.stderr
+    table_path = planned(tmp_path / "bare", drop_drawing=True)
+    run = klayout(REPO / "klayout" / "assemble.py", cells="TIE", out=tmp_path / "gds", table=table_path, plans=tmp_path / "bare" / "plan")
+    assert run.returncode != 0 and "its plan holds no strips of its netlist" in run.stderr, run.stdout + run.stderr
+    assert not (tmp_path / "gds" / "TIE.gds").exists()
