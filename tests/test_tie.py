@@ -496,9 +496,9 @@ def test_assemble_draws_tie_from_its_netlist(tmp_path):
 def test_assemble_refuses_tie_too_narrow_or_without_strips(tmp_path):
     from klayout_run import klayout
 
-    table_path = planned(tmp_path / "narrow", sites=2)
+    table_path = planned(tmp_path / "narrow", sites=3)
     run = klayout(REPO / "klayout" / "assemble.py", cells="TIE", out=tmp_path / "gds", table=table_path, plans=tmp_path / "narrow" / "plan")
-    assert run.returncode != 0 and "do not fit in 2 sites" in run.stderr, run.stdout + run.stderr
+    assert run.returncode != 0 and "do not fit in 3 sites; 4 sites is the least" in run.stderr, run.stdout + run.stderr
     table_path = planned(tmp_path / "bare", drop_drawing=True)
     run = klayout(REPO / "klayout" / "assemble.py", cells="TIE", out=tmp_path / "gds", table=table_path, plans=tmp_path / "bare" / "plan")
     assert run.returncode != 0 and "its plan holds no strips of its netlist" in run.stderr, run.stdout + run.stderr

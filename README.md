@@ -38,7 +38,8 @@ Every reader of the cell table `laneslice/cells.toml` (the planner, the characte
 the Makefile) goes through `laneslice/table.py`. A cell with an empty function and a LEF class has a fixed
 netlist, and `klayout/assemble.py` draws it by its class (`CORE WELLTAP` as the tap slice, `CORE SPACER` as a
 fill). A cell with a `netlist` key is a committed netlist with constant outputs (TIE), which the gate assembly draws
-from the netlist's two strips. The supplies are the supply pins drawn on metal (VDD and VSS unless the entry says
+from the netlist's two strips. TIE's devices are ordinary strip devices, so it shares the strips and router of the
+logic cells rather than the drawing by class of TAP and FILL. The supplies are the supply pins drawn on metal (VDD and VSS unless the entry says
 otherwise), and VNW or VSUB left out of them gets a LEF pin without geometry, so that the LEF of every cell has the
 ports of its CDL.
 
