@@ -647,6 +647,8 @@ def datasheet(cell, entry, kit, runs, areas, nominal, picture, estimates, libert
                                   f"({arcs[slow]['delay']:.1f} ps), and the greatest current is drawn on "
                                   f"{arc_name(high, output)} ({arcs[high]['peak']:.1f} uA).")
 
+    lines += stage_estimates(cell, output, estimates)
+
     # whole cell
     lines += ["", "Whole cell", "----------", ""]
     header = [f"Figure at {load}"] + [name for corner in CORNERS for name in (corner, f"kit {corner}")]
@@ -702,6 +704,38 @@ def datasheet(cell, entry, kit, runs, areas, nominal, picture, estimates, libert
                               "netlist of signoff extract, with the unit resistances of the bench unit_resistance in "
                               f"ohm um (NMOS and PMOS: {units}).")
     return "\n".join(lines) + "\n"
+
+
+def stage_estimates(cell, output, estimates):
+    """Lines with the Elmore estimate of every stage of a cell of several stages, and none for a cell of one.
+
+    Each arc's estimate must be the sum of its stages, or the estimate is taken as garbled.
+    """
+    rows, first = [], None
+    for corner in CORNERS:
+        for arc, found in estimates[corner][cell]["arcs"].items():
+            parts = getattr(found, "stages", ())
+            if not parts:
+                continue
+            total = sum(part.delay_ps for part in parts)
+            if not math.isclose(total, found.delay_ps, rel_tol=1e-6, abs_tol=1e-6):
+                raise DatasheetError(f"{cell}: the Elmore estimate of {arc_name(arc, output)} at {corner} is {found.delay_ps:g} ps, "
+                                     f"and its stages add up to {total:g} ps")
+            first = first or (arc, parts)
+            for part in parts:
+                rows.append((corner, arc_name(arc, output), part.output, "rising" if part.edge == "rise" else "falling",
+                             f"{part.load * 1e15:.2f}", f"{part.delay_ps:.1f}"))
+    if not rows:
+        return []
+    lines = ["", "Elmore estimate by stage", "-" * len("Elmore estimate by stage"), ""]
+    (pin, edge), parts = first
+    moves = ", then ".join(f"{part.output} {'rising' if part.edge == 'rise' else 'falling'}" for part in parts)
+    lines += paragraph(f"{cell} is built of stages, and the Elmore estimate of an arc is the sum of the estimates of the "
+                       "stages that the input's edge switches. A stage before the last is loaded by the gates that its "
+                       "output drives (the channel, Cox W L, and the overlaps at both ends), and the last stage by the "
+                       f"load. The edges of the stages alternate, so {arc_name((pin, edge), output)} is made of {moves}.")
+    lines += [""] + rst_table(["Corner", "Arc", "Stage output", "Its edge", "Load fF", "Elmore ps"], rows)
+    return lines
 
 
 def elmore_table(names, table, runs, estimates, nominal):

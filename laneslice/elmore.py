@@ -3,7 +3,9 @@
 Every device is an ideal switch, closed or open by the final input state, in series with R_unit / W. The nets that
 the closed switches join to the switching rail carry their junction, overlap and wiring capacitance, and Y the
 load as well. The estimate is 0.69 sum_k R_Yk C_k, with R the inverse of the conductance matrix of the closed
-switches and the rail grounded, which for a stack is the lecture's chain formula.
+switches and the rail grounded, which for a stack is the lecture's chain formula. A cell of several stages (BUF_X2)
+gets an estimate for every stage that the input edge switches, each stage loaded by the gates of the stages that
+it drives and the last by the load, and the arc's estimate is their sum.
 """
 
 import argparse
@@ -157,23 +159,34 @@ def read_netlist(path, cell):
 # plan
 
 def read_plan(path):
-    """(plan, [(kind, gate, drain, source, width in um)]) of a cell of one stage."""
+    """(plan, [(kind, gate, drain, source, width in um)]) of a cell, over all its stages."""
     path = Path(path)
     if not path.is_file():
         raise ElmoreError(f"plan {path} does not exist; run make plan")
     try:
         plan = json.loads(path.read_text())
         stages = plan["stages"]
-        if not isinstance(stages, list) or len(stages) != 1:
-            raise ElmoreError(f"plan {path} has {len(stages) if isinstance(stages, list) else 'no list of'} stages; "
-                              "the estimate takes a cell of one stage")
+        if not isinstance(stages, list) or not stages:
+            raise ElmoreError(f"plan {path} has {'no' if isinstance(stages, list) else 'no list of'} stages")
         devices = [(kind, entry["gate"], entry["drain"], entry["source"], float(entry["width"]))
-                   for kind in ("nmos", "pmos") for run in stages[0][kind]["runs"] for entry in run["devices"]]
+                   for stage in stages for kind in ("nmos", "pmos") for run in stage[kind]["runs"] for entry in run["devices"]]
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise ElmoreError(f"plan {path} cannot be read: {error}") from None
     except (KeyError, TypeError, ValueError) as error:
         raise ElmoreError(f"plan {path} lacks a device field or holds a garbled one ({error!r})") from None
     return plan, devices
+
+
+def plan_stages(plan, path):
+    """((output, diffusion nets of the stage less the rails), ...) of every stage in order."""
+    try:
+        found = []
+        for stage in plan["stages"]:
+            nets = {net for kind in ("nmos", "pmos") for run in stage[kind]["runs"] for net in run["nets"]}
+            found.append((stage["output"], frozenset(nets - set(RAILS))))
+    except (KeyError, TypeError) as error:
+        raise ElmoreError(f"plan {path} lacks a stage field or holds a garbled one ({error!r})") from None
+    return tuple(found)
 
 
 def match(plan_devices, netlist, cell):
@@ -194,11 +207,23 @@ def match(plan_devices, netlist, cell):
         raise ElmoreError(f"{cell}: the plan and the netlist differ: {'; '.join(differences[:4])}")
 
 
+def spelled(netlist, plan_devices, pins):
+    """The netlist with every net spelled as the plan spells it. SPICE reads names without regard to case, and
+    signoff extract writes an inner net such as X_n as x_n, while the planner refuses names that differ only in case."""
+    names = {name.lower(): name for _, gate, drain, source, _ in plan_devices for name in (gate, drain, source)}
+    names |= {name.lower(): name for name in list(pins) + list(RAILS)}
+    name = lambda net: names.get(net.lower(), net)
+    devices = tuple(dataclasses.replace(item, drain=name(item.drain), gate=name(item.gate), source=name(item.source), bulk=name(item.bulk))
+                    for item in netlist.devices)
+    return Netlist(devices, tuple((name(first), name(second), farads) for first, second, farads in netlist.wiring))
+
+
 @dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
     function: Function
     netlist: Netlist
+    stages: tuple = ()  # (output, nets) of each stage, for a cell of more than one
 
 
 def load_cell(cell, plan_path, netlist_path):
@@ -213,9 +238,9 @@ def load_cell(cell, plan_path, netlist_path):
         function = Function(plan.get("function", ""), inputs)
     except FunctionError as error:
         raise ElmoreError(f"{cell}: {error}") from None
-    netlist = read_netlist(netlist_path, cell)
+    netlist = spelled(read_netlist(netlist_path, cell), plan_devices, pins)
     match(plan_devices, netlist, cell)
-    return Cell(cell, function, netlist)
+    return Cell(cell, function, netlist, plan_stages(plan, plan_path) if len(plan["stages"]) > 1 else ())
 
 
 # a model of the lecture's hand method: fixed Keq factors, and the perimeter taken without the gate edge
@@ -227,11 +252,16 @@ class HandDevice:
     keq_bottom: float
     keq_side: float
     cgdo: float  # F/m of width
+    cox: float = 0.0  # F/m2 of gate
 
 
 class HandModel:
     def __init__(self, devices):
         self.devices = devices
+
+    def gate(self, kind, width, gate_from, gate_to):
+        """Channel capacitance of a gate, Cox W L, without its overlaps."""
+        return self.devices[kind].cox * width * LENGTH
 
     def junction(self, kind, area, perimeter, width, v_from, v_to):
         entry = self.devices[kind]
@@ -279,6 +309,7 @@ class KitDevice:
     eps2: float
     a: float
     delta1: float
+    cox: float = 0.0  # F/m2 of the gate oxide (toxo)
 
     def parts(self, area, perimeter, width):
         """(Junction, size) of a terminal. With SWJUNCAP = 3 the gate edge is the effective width WE and the STI
@@ -311,6 +342,10 @@ class KitDevice:
 class KitModel:
     def __init__(self, devices):
         self.devices = devices
+
+    def gate(self, kind, width, gate_from, gate_to):
+        """Channel capacitance of a gate, Cox W L at the drawn length, without its overlaps."""
+        return self.devices[kind].cox * width * LENGTH
 
     def junction(self, kind, area, perimeter, width, v_from, v_to):
         entry = self.devices[kind]
@@ -388,7 +423,7 @@ def read_kit(kit, corner):
     it reads type, the switches swgeo, swjuncap, swjunasym and swjunexp, the junction reference temperature trj
     and dta, the junction parameters cjorbot, cjorsti, cjorgat, vbirbot, vbirsti, vbirgat, pbot, psti, pgat and
     phigbot, phigsti, phiggat (for the temperature scaling), the width offsets wot, dwq and wvaro, and the overlap
-    parameters epsroxo, toxovo, lov, novo and cfrw. Their corner multipliers (sg13g2_lv_nmos_cjorbot, _toxovo
+    parameters epsroxo, toxovo, lov, novo and cfrw, and the gate oxide toxo. Their corner multipliers (sg13g2_lv_nmos_cjorbot, _toxovo
     and the like) come from section mos_<process> of libs.tech/ngspice/models/cornerMOSlv.lib, and lov is taken
     with pre_layout = 0 as in the extracted netlists.
     """
@@ -435,7 +470,7 @@ def read_kit(kit, corner):
         a = 64 * inverse if inverse < 0.06 else 22 * inverse + 3 if inverse <= 0.45 else -7.2 * inverse + 15.5 if inverse <= 1.6 else gov
         delta1 = eps / 2 + gov * gov / 2 - gov * math.sqrt(eps / 2 + gov * gov / 4 + a)
         devices[kind] = KitDevice(sign, parts["bot"], parts["sti"], parts["gat"], get("wot"), get("dwq"), oxide * get("lov"),
-                                  get("cfrw") / 1e-6, phit, gov, eps * eps, a, delta1)
+                                  get("cfrw") / 1e-6, phit, gov, eps * eps, a, delta1, EPS0 * get("epsroxo") / get("toxo"))
     return KitModel(devices)
 
 
@@ -516,10 +551,19 @@ class Node:
 
 
 @dataclasses.dataclass(frozen=True)
+class StageEstimate:
+    output: str
+    edge: str  # "rise" or "fall" of the stage's output
+    delay_ps: float
+    load: float  # farads on the output besides its own junctions and wiring: the gates that it drives, or the load
+
+
+@dataclasses.dataclass(frozen=True)
 class Estimate:
     delay_ps: float
     side: tuple  # (input, level) of the other inputs
-    nodes: tuple  # Node, nearest the rail first
+    nodes: tuple  # Node, nearest the rail first, of the output's stage
+    stages: tuple = ()  # StageEstimate of every stage that the edge switches, first stage first, for a cell of several
 
 
 def estimate_state(cell, state, edge, model, units, cload, vdd, miller=MILLER):
@@ -553,6 +597,88 @@ def estimate_state(cell, state, edge, model, units, cload, vdd, miller=MILLER):
     return ELMORE * tau * 1e12, tuple(found)
 
 
+def stage_levels(cell, state, vdd):
+    """{stage output: 0 or 1} of a cell of several stages with its inputs at state, each stage settled in turn."""
+    levels = levels_of(state, vdd)
+    named = " ".join(f"{pin}={level}" for pin, level in state.items())
+    found = {}
+    for output, nets in cell.stages:
+        branches = []
+        for item in cell.netlist.devices:
+            if item.drain not in nets and item.source not in nets:
+                continue
+            if item.gate not in levels:
+                raise ElmoreError(f"{cell.name}: {item.name} of the stage of {output} has its gate on {item.gate}, which no input "
+                                  "or earlier stage drives")
+            if (levels[item.gate] > vdd / 2) == (item.kind == "nmos"):
+                branches.append((item.drain, item.source, 1.0))
+        up, down = output in reach(branches, "VDD"), output in reach(branches, "VSS")
+        if up == down:
+            raise ElmoreError(f"{cell.name}: at {named} the stage output {output} is joined to {'both rails' if up else 'neither rail'}")
+        found[output] = int(up)
+        levels[output] = vdd if up else 0.0
+    return found
+
+
+def gate_load(cell, net, model, swing, vdd, miller=MILLER):
+    """Farads that the gates on net add to it as it moves over swing: Cox W L of every channel, the overlap at the
+    device's rail end once, and the overlap at its other end times miller, since that end moves against the gate."""
+    found = 0.0
+    for item in cell.netlist.devices:
+        if item.gate != net:
+            continue
+        rail = 0.0 if item.kind == "nmos" else vdd
+        overlap = model.overlap(item.kind, item.width, swing[0] - rail, swing[1] - rail)
+        found += model.gate(item.kind, item.width, *swing) + (1 + miller) * overlap
+    return found
+
+
+def estimate_stage(cell, index, levels, edge, model, units, load, vdd, miller=MILLER):
+    """(ps, nodes) of stage index of a cell of several stages, its output moving on edge with every gate at levels
+    (volts) and load farads added on its output."""
+    output, nets = cell.stages[index]
+    branches = [(item.drain, item.source, units[item.kind] / (item.width * 1e6)) for item in cell.netlist.devices
+                if (item.drain in nets or item.source in nets) and (levels[item.gate] > vdd / 2) == (item.kind == "nmos")]
+    rail, other = ("VSS", "VDD") if edge == "fall" else ("VDD", "VSS")
+    joined = reach(branches, rail)
+    if other in joined or output not in joined:
+        raise ElmoreError(f"{cell.name}: the stage of {output} has no conducting path from {output} to {rail} alone")
+    nodes = joined - {rail}
+    swing = (vdd, vdd / 2) if edge == "fall" else (0.0, vdd / 2)
+    capacitance = node_capacitances(cell.netlist, nodes, model, swing, levels, miller)
+    capacitance[output] += load
+    tau, shared = elmore(branches, rail, output, capacitance)
+    found = sorted((Node(net, capacitance[net], shared[net]) for net in nodes), key=lambda node: (node.ohms, node.net))
+    return ELMORE * tau * 1e12, tuple(found)
+
+
+def estimate_stages(cell, pin, state, edge, model, units, cload, vdd, miller=MILLER):
+    """The Estimate of a cell of several stages: each stage that the edge of pin switches, in turn, and their sum.
+
+    A stage before the last is loaded by the gates that its output drives, the last by cload.
+    """
+    if edge not in ("rise", "fall"):
+        raise ElmoreError(f"output edge {edge!r} is neither rise nor fall")
+    final = stage_levels(cell, state, vdd)
+    start = stage_levels(cell, state | {pin: 1 - state[pin]}, vdd)
+    last = cell.stages[-1][0]
+    named = " ".join(f"{name}={level}" for name, level in state.items())
+    if final[last] == start[last] or final[last] != int(edge == "rise"):
+        raise ElmoreError(f"{cell.name}: at {named} the edge of {pin} does not make {last} {edge}")
+    levels = levels_of(state, vdd) | {output: level * vdd for output, level in final.items()}
+    parts, nodes = [], ()
+    for index, (output, _) in enumerate(cell.stages):
+        if final[output] == start[output]:
+            continue
+        moving = "rise" if final[output] else "fall"
+        swing = (vdd, vdd / 2) if moving == "fall" else (0.0, vdd / 2)
+        load = cload if output == last else gate_load(cell, output, model, swing, vdd, miller)
+        delay, nodes = estimate_stage(cell, index, levels, moving, model, units, load, vdd, miller)
+        parts.append(StageEstimate(output, moving, delay, load))
+    return Estimate(sum(part.delay_ps for part in parts), tuple((name, level) for name, level in state.items() if name != pin),
+                    nodes, tuple(parts))
+
+
 def greatest(candidates):
     """The greatest Estimate, the first of equals."""
     best = None
@@ -572,6 +698,10 @@ def arc_estimates(cell, model, units, cload, vdd, miller=MILLER):
             # the output edge and the unateness give the input's final level
             level = int((edge == "rise") == (arc.sense == "positive_unate"))
             for side in arc.sides:
+                if cell.stages:
+                    found = estimate_stages(cell, arc.pin, dict(side) | {arc.pin: level}, edge, model, units, cload, vdd, miller)
+                    candidates[(arc.pin, edge)].append(dataclasses.replace(found, side=side))
+                    continue
                 delay, nodes = estimate_state(cell, dict(side) | {arc.pin: level}, edge, model, units, cload, vdd, miller)
                 candidates[(arc.pin, edge)].append(Estimate(delay, side, nodes))
     return {key: greatest(found) for key, found in candidates.items()}
@@ -746,7 +876,8 @@ def main(argv=None):
             cell = load_cell(name, Path(args.plans) / f"{name}.json", Path(args.netlists) / f"{name}.spice")
             for (pin, edge), estimate in arc_estimates(cell, model, units, cload, corner.vdd).items():
                 side = " ".join(f"{other}={level}" for other, level in estimate.side) or "no side input"
-                print(f"{name} {pin}->{cell.function.output} {edge:4s} {estimate.delay_ps:7.1f} ps  at {side}")
+                stages = ", ".join(f"{part.output} {part.edge} {part.delay_ps:.1f} ps" for part in estimate.stages)
+                print(f"{name} {pin}->{cell.function.output} {edge:4s} {estimate.delay_ps:7.1f} ps  at {side}" + (f"  ({stages})" if stages else ""))
     except (ElmoreError, OSError) as error:
         print(f"elmore: {error}", file=sys.stderr)
         return 1

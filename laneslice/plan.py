@@ -37,6 +37,27 @@ def _width(entry, key, name):
     return float(value)
 
 
+def stage_widths(entry, key, name, count, scale):
+    """One reference width of key for each of count stages, the last times scale (the drive).
+
+    The entry gives one width for every stage or a list with one width a stage, first stage first.
+    """
+    value = entry.get(key)
+    if not isinstance(value, list):
+        width = _width(entry, key, name)
+        return [width] * (count - 1) + [width * scale]
+    if len(value) != count:
+        raise PlanError(f"cell {name}: {key} = {value!r} gives {len(value)} width{'s' * (len(value) != 1)}, and its "
+                        f"function is planned in {count} stage{'s' * (count != 1)}, so it needs one number or {count}")
+    found = []
+    for at, width in enumerate(value):
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or width <= 0:
+            raise PlanError(f"cell {name}: {key} = {value!r} gives stage {at + 1} {width!r}, which is no positive width")
+        found.append(float(width))
+    found[-1] *= scale
+    return found
+
+
 def times(count):
     return {1: "once", 2: "twice"}.get(count, f"{count} times")
 
@@ -121,6 +142,46 @@ def plan_stage(stage, wn, wp, limits, active=None, budget=None, share_output=Fal
     }
 
 
+def _turn(stage, index):
+    """Turn run index of a stage end to end in both networks, and its part of the stage's gate order with it."""
+    for kind in ("nmos", "pmos"):
+        run = stage[kind]["runs"][index]
+        devices = [device | {"left": device["right"], "right": device["left"]} for device in reversed(run["devices"])]
+        stage[kind]["runs"][index] = {"gates": run["gates"][::-1], "nets": run["nets"][::-1], "devices": devices}
+    bounds = [0] + stage["breaks"] + [len(stage["order"])]
+    low, high = bounds[index], bounds[index + 1]
+    stage["order"] = stage["order"][:low] + stage["order"][low:high][::-1] + stage["order"][high:]
+
+
+def _rail_ends(stage, index):
+    """(first, last): whether run index of a stage starts and ends on the rails in both networks."""
+    nmos, pmos = stage["nmos"]["runs"][index]["nets"], stage["pmos"]["runs"][index]["nets"]
+    return (nmos[0], pmos[0]) == ("VSS", "VDD"), (nmos[-1], pmos[-1]) == ("VSS", "VDD")
+
+
+def share_rails(stages):
+    """Where the last run of one stage and the first run of the next can meet at the rails, turn them to face each
+    other, and return those boundaries as the index of the run on the left, counted over the cell's runs.
+
+    The two runs become one strip in each network, with the VSS column of the NMOS strip and the VDD column of the
+    PMOS strip between them. A run is turned end to end only while no boundary on its other side shares already.
+    """
+    shared, first = [], 0
+    for at in range(len(stages) - 1):
+        left, right = stages[at], stages[at + 1]
+        last = len(left["nmos"]["runs"]) - 1
+        starts, ends = _rail_ends(left, last)
+        facing, away = _rail_ends(right, 0)
+        if (ends or starts and first + last - 1 not in shared) and (facing or away):
+            if not ends:
+                _turn(left, last)
+            if not facing:
+                _turn(right, 0)
+            shared.append(first + last)
+        first += last + 1
+    return shared
+
+
 def given_order(name, entry, inputs, stages):
     """The gate order that the cell table gives, checked against the inputs, or None."""
     order = entry.get("order")
@@ -148,12 +209,12 @@ def plan_cell(name, entry, table, limits):
     for key in ("wn_ref", "wp_ref"):
         if key not in entry and key not in reference:
             raise PlanError(f"cell {name} gives no {key}, and the table has no {REFERENCE} with one to take")
-    wn = _width(entry if "wn_ref" in entry else reference, "wn_ref", name) * drive(name)
-    wp = _width(entry if "wp_ref" in entry else reference, "wp_ref", name) * drive(name)
     try:
         output, inputs, stages = networks.stages(entry.get("function", ""))
     except LogicError as error:
         raise PlanError(f"cell {name}: function {entry.get('function', '')!r}: {error}") from None
+    wn = stage_widths(entry if "wn_ref" in entry else reference, "wn_ref", name, len(stages), drive(name))
+    wp = stage_widths(entry if "wp_ref" in entry else reference, "wp_ref", name, len(stages), drive(name))
     if supplies := [pin for pin in inputs + [output] if pin.upper() in SUPPLIES]:
         raise PlanError(f"cell {name}: the function names the supply {supplies[0]} as a pin")
     pins = entry.get("pins", {})
@@ -172,13 +233,22 @@ def plan_cell(name, entry, table, limits):
     share_output = entry.get("share_output", False)
     if not isinstance(share_output, bool):
         raise PlanError(f"cell {name}: share_output = {share_output!r} is neither true nor false")
+    sharing = entry.get("share_rails", True)
+    if not isinstance(sharing, bool):
+        raise PlanError(f"cell {name}: share_rails = {sharing!r} is neither true nor false")
     budget = euler.Budget()
     try:
-        planned = [plan_stage(stage, wn, wp, limits, active, budget, share_output, order) for stage in stages]
+        planned = [plan_stage(stage, wn[at], wp[at], limits, active, budget, share_output, order) for at, stage in enumerate(stages)]
     except euler.SearchError as error:
         raise PlanError(f"cell {name}: {error}") from None
-    return base | {"fixed": False, "reference": {"wn": round(wn, 6), "wp": round(wp, 6), "drive": drive(name)},
-                   "finger_max": limits, "strips": strips, "stages": planned}
+    if len(planned) == 1:
+        reference = {"wn": round(wn[0], 6), "wp": round(wp[0], 6), "drive": drive(name)}
+    else:
+        reference = {"wn": [round(width, 6) for width in wn], "wp": [round(width, 6) for width in wp], "drive": drive(name)}
+    found = base | {"fixed": False, "reference": reference, "finger_max": limits, "strips": strips, "stages": planned}
+    if len(planned) > 1:
+        found["shared"] = share_rails(planned) if sharing else []
+    return found
 
 
 def limits_of(template):

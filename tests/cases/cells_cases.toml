@@ -53,9 +53,11 @@ pins = { A = "input", B = "input", Y = "output" }
 
 # Test cells of the wiring techniques. Each is drawn at a width where the router needs the technique that its
 # name gives, which tests/test_techniques.py shows by taking the technique away. TECH_OFFSET's inner net crosses
-# the channel beside A's gate, so A's poly contact moves off the gate's centre.
+# the channel beside A's gate, so A's poly contact moves off the gate's centre. The two buffers keep each stage
+# in strips of its own (share_rails = false), since their wiring needs the technique only in that drawing.
 [TECH_OFFSET]
 function = "X = A"
+share_rails = false
 sites = 5
 wn_ref = 0.37
 wp_ref = 0.56
@@ -83,6 +85,7 @@ pins = { A = "input", B = "input", Y = "output" }
 # The rails' columns keep their straps while the others start from one contact.
 [TECH_PARTIAL]
 function = "X = A"
+share_rails = false
 sites = 5
 wn_ref = 0.5
 wp_ref = 0.74
@@ -113,3 +116,11 @@ sites = 11
 wn_ref = 1.48
 wp_ref = 2.24
 pins = { A = "input", B = "input", C = "input", Y = "output" }
+
+# Stages that share a rail column: the output inverter's run is turned end to end to start on the rails, next to
+# the NAND2's VSS and VDD columns.
+[SHARED_AND2]
+function = "X = A & B"
+wn_ref = 0.5
+wp_ref = 0.74
+pins = { A = "input", B = "input", X = "output" }

@@ -69,6 +69,34 @@ def _runs(plan):
     return found
 
 
+def _joined_runs(plan):
+    """[(stage, nmos run, pmos run, {kind: contacted diffusions})] of every strip, left to right.
+
+    Runs that the plan's `shared` names meet on one rail column and become one, with the later stage. Each
+    diffusion is contacted as the stage of its own run needs it.
+    """
+    runs = _runs(plan)
+    shared = plan.get("shared", [])
+    if not isinstance(shared, list) or any(isinstance(at, bool) or not isinstance(at, int) or not 0 <= at < len(runs) - 1 for at in shared):
+        raise LayoutError(f"{plan['cell']}: the plan's shared = {shared!r} names no boundary between two of its {len(runs)} runs")
+    found = []
+    for at, (stage, nrun, prun) in enumerate(runs):
+        contacts = {kind: [_contacted(stage, kind, net) for net in run["nets"]] for kind, run in (("nmos", nrun), ("pmos", prun))}
+        if at - 1 not in shared:
+            found.append((stage, nrun, prun, contacts))
+            continue
+        _, left_n, left_p, left_contacts = found[-1]
+        merged = []
+        for left, right, rail in ((left_n, nrun, "VSS"), (left_p, prun, "VDD")):
+            if left["nets"][-1] != rail or right["nets"][0] != rail:
+                raise LayoutError(f"{plan['cell']}: the plan shares a rail column between runs that do not meet at {rail}")
+            merged.append({"gates": left["gates"] + right["gates"], "nets": left["nets"] + right["nets"][1:],
+                           "devices": left["devices"] + right["devices"]})
+        contacts = {kind: left_contacts[kind] + contacts[kind][1:] for kind in contacts}
+        found[-1] = (stage, *merged, contacts)
+    return found
+
+
 def _strips(plan, rules, length, toward):
     """[(nmos strip plan, pmos strip plan, stage)] with one gap for each diffusion in both strips.
 
@@ -77,14 +105,13 @@ def _strips(plan, rules, length, toward):
     """
     edges = {"rails": ("bottom", "top"), "channel": ("top", "bottom")}[toward]
     found = []
-    for stage, nrun, prun in _runs(plan):
+    for stage, nrun, prun, contacts in _joined_runs(plan):
         gates = nrun["gates"]
         widths = {kind: [device["width"] for device in run["devices"]] for kind, run in (("nmos", nrun), ("pmos", prun))}
         for kind, values in widths.items():
             if off := [w for w in values if abs(w / rules["grid"] - round(w / rules["grid"])) > 1e-6]:
                 raise LayoutError(f"{plan['cell']}: a {kind} finger of {stage['output']} is {off[0]:g} um wide, off the "
                                   f"{rules['grid']} um grid; plan the cell again")
-        contacts = {kind: [_contacted(stage, kind, net) for net in run["nets"]] for kind, run in (("nmos", nrun), ("pmos", prun))}
         # poly contacts may sit on any gate, so every gap leaves room for a contacted diffusion
         least = [max(a, b, 2 * rules["Cnt.f"] + rules["Cnt.a"])
                  for a, b in zip(least_gaps(contacts["nmos"], widths["nmos"], rules), least_gaps(contacts["pmos"], widths["pmos"], rules))]
