@@ -258,9 +258,19 @@ and the part is listed in ``signoff/pending``.
      - medium
      - BUF_X2 runs into code built for one stage (one set of reference widths for every stage, stages in separate
        strips, and an Elmore estimate of one stage only).
-     - Per-stage reference widths, stages that meet at a rail sharing one strip in each network, and the Elmore
-       estimate per stage or a datasheet that says it covers one-stage cells.
-     - Not built yet. BUF_X2 through every check will carry it (``plan:cell:BUF_X2``).
+     - ``wn_ref`` and ``wp_ref`` may be lists with one width a stage, and the drive scales the last stage alone.
+       Where two stages can meet at the rails, the planner turns their runs to face each other and the gate
+       assembly draws them as one strip in each network on shared VSS and VDD columns (``share_rails = false``
+       keeps them apart). The Elmore estimate settles the stages in turn, estimates each stage that switches, the
+       earlier ones loaded by the gates that they drive, and sums them, and the datasheet gives each stage.
+     - ``tests/test_stages.py``: widths of each stage, the drive on the last stage and the finger limit at
+       1.92 um and one grid step past it, garbled, wrong-length and missing widths, the turned runs, the buffer
+       as one strip in each network (5 sites at the kit's widths, 6 apart), garbled ``shared`` lists, a buffer
+       worked by hand for both edges, stages with no pull-up or out of order, and the datasheet generator on
+       BUF_X2 with stand-in figures. The test cell SHARED_AND2 passes ``drc`` and ``lvs`` in ``signoff run
+       signoff/cases.toml``. The cells of one stage were drawn and planned again and compared with the drawings
+       before the change, plans byte for byte and GDS by an XOR of every layer. BUF_X2 in 4 sites was sized by the
+       kit comparison runs b0 to b5 of the sizing study.
    * - R26
      - medium
      - Making the build add a cell in one place by a rule that copies the CDL into ``cells/`` or writes

@@ -36,6 +36,28 @@ and the intrinsic gate-to-channel charge is left out. An inner node that already
 if it moved too, which errs on the slow side. The plan and the netlist must hold the same devices (type, gate, the
 nets they join and width), and the estimate stops on any difference.
 
+Cells of several stages
+-----------------------
+
+A cell of several stages (BUF_X2 is ``X_n = !A`` and then ``X = !X_n``) is estimated stage by stage. The stages
+are settled in turn at the final input state and at the state before the edge, and every stage whose output
+changes is estimated as above, with its own devices only and every gate at its final level. A stage before the
+last is loaded by the gates that its output drives. Each such gate adds its channel, Cox W L at the drawn length
+with Cox from the card's ``epsroxo`` and ``toxo``, and the overlaps at both of its ends, the one at the rail once
+and the one at the far end twice (Miller), since that end moves against the gate. The last stage is loaded by the
+load. The arc's estimate is the sum over the stages that switch. The edges alternate, so the rising output of a
+buffer comes from the falling edge of its first stage: for BUF_X2, X rising is X_n falling through the first
+stage's NMOS and then X rising through the output inverter's PMOS.
+
+signoff extract writes an inner net such as X_n in lower case (x_n), and SPICE reads names without regard to case,
+so the netlist's nets are spelled as the plan spells them before the two are compared. The planner refuses pin
+names that differ only in case, which makes the spelling unique.
+
+``tests/test_stages.py`` works a buffer by hand (both edges, the load of the first stage, each stage's edge and
+estimate, and the sum), reads a two-stage plan beside a netlist with the extracted spelling, and stops on a stage
+that no rail drives and on stages out of order. The datasheet of a cell of several stages gives the estimate of
+each stage besides the sum, and the generator is tested on BUF_X2 with stand-in figures.
+
 Junction and overlap charges
 ----------------------------
 

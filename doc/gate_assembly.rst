@@ -23,6 +23,45 @@ the PMOS strip starts at ``pmos.activ_bottom``. Its gates are shorter and its ou
 to strip, which INV_X1 needs to match the kit inverter's delay at a lower peak current (see the sizing study). The
 VSS and VDD columns then reach their rails with longer straps.
 
+Stages whose runs the plan lists in ``shared`` are drawn as one strip in each network. The left run ends on the
+rail and the right run starts on it, so the two share that diffusion column (VSS in the NMOS strip, VDD in the PMOS
+strip), and each diffusion is contacted as the stage of its own run needs it. BUF_X2 at the kit's widths
+(0.64/1.0 um and 1.48/2.24 um) is one NMOS and one PMOS strip of three gates (A and two fingers of X_n) and fits in
+5 sites, where its two stages in strips of their own need 6. As sized (1.2/1.8 um and 1.0/1.6 um), its strips read
+``X_n | A | VSS | X_n | X`` and ``X_n | A | VDD | X_n | X`` and it is drawn in 4 sites. X_n reaches the gate of the
+output inverter from the column at the left end. The test cell SHARED_AND2 (``X = A & B`` at 0.5/0.74 um, 5 sites) shares the rail columns of its NAND2
+with an output inverter that the planner turned end to end.
+
+Sharing takes the diffusion break away, but it also leaves the router less room between the stages, and the
+builder does not fall back to separate strips by itself. ``Y = !(!A & !B & C)`` at 0.5/0.74 um, whose two input
+inverters share their rails, found no wiring at 8 or 9 sites in a run on 2026-12-21, where the same stages in
+strips of their own are drawn in 10 sites. A table cell can set ``share_rails = false`` for that, and the ``gate``
+PCell has no such parameter yet.
+
+The seven functions of the coverage list that are planned in two stages were placed with sharing on 2026-12-21
+through ``laneslice.coverage place`` with one worker, at half the kit's widths and at the kit's, and BUF, AND2 and OR2
+at twice the kit's, and ``signoff run --only drc,lvs`` passed every one that was drawn. Every combination that the
+run of 00612ed drew (the note "Gate assembly coverage") was drawn again, at the same width or narrower, and AO21 at
+the kit's widths was still not drawn. AND3, OR3, AO21 and OA21 at twice the kit's widths were not placed again,
+and the note's score was not made again.
+
+================  =============  ============
+combination       sites before   with sharing
+================  =============  ============
+BUF_NARROW        5              4
+BUF_KIT           5              4
+BUF_DOUBLE        7              6
+AND2_NARROW       6              5
+AND2_KIT          6              5
+AND2_DOUBLE       9              9
+OR2_NARROW        6              5
+OR2_KIT           8              8
+OR2_DOUBLE        11             10
+OA21_KIT          9              8
+================  =============  ============
+
+AND3, OR3, AO21 and OA21 at half the kit's widths, and AND3, OR3 and OA21 at the kit's, kept their widths.
+
 A strip steps its Activ where two gates differ in width. The wide part covers its contacts with Cnt.c and ends
 Gat.d before the narrow gate, which costs Cnt.c + Gat.d - Cnt.f (0.03 um) on that gap. OAI21's PUN shows it: A1
 and A2 are 1.34 um wide and B1 0.67 um.
@@ -200,6 +239,7 @@ FOLD1           an inverter in two fingers
 NOR3_CNTF       NOR3 at 0.5/0.74 um in 9 sites, NMOS fingers narrower than the contact pad beside wide PMOS fingers
 NOR4_CNTF       NOR4 at 0.5/0.74 um in 11 sites, the same
 NAND3_GRID      NAND3 at 1.48/2.24 um in 11 sites, 2.24 um of PMOS in three fingers of 0.745 um
+SHARED_AND2     ``X = A & B`` at 0.5/0.74 um in 5 sites, the NAND2 and its output inverter on shared rail columns
 ==============  ==========================================================================================
 
 The activity study's cells (ACT_NAND4_OUT, ACT_NAND4_RAIL and ACT_NAND2) are judged with them.

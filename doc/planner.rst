@@ -53,6 +53,14 @@ Example 6 of that section, ``F=[D+A*(B+C)]'`` against a 0.5/1.5 um inverter, it 
 we have, so ``tests/test_planner.py`` works Examples 6 and 7 by this rule, and checks the two-input NOR that the
 text does give in numbers (PMOS 3 um against 1.5 um).
 
+A cell of several stages can give each stage its own reference widths, as a list with one width a stage, first
+stage first (``wn_ref = [0.64, 0.74]``). A single number serves every stage. Either way the drive of a cell named
+``_Xn`` scales the last stage alone, since it is the stage that drives the load, and an earlier stage needs to be
+sized only for the gates that it drives. BUF_X2's first stage is therefore its own inverter rather than a copy of
+the output inverter. The planner refuses a list that is longer or shorter than the stages, an empty list, and an
+entry that is not a positive number, naming the cell, the key and the stage. A list of one width is taken by a
+cell of one stage.
+
 Folding comes before the search. Each input gets one finger count for both networks, the larger of its NMOS
 width over ``nmos.finger_max`` (1.56 um) and its PMOS width over ``pmos.finger_max`` (1.92 um), rounded up, and
 each transistor becomes that many parallel edges. A finger takes the 0.005 um grid step nearest to its share of
@@ -150,8 +158,31 @@ six-input NAND at INV_X1's widths, folded into three fingers an input, takes 756
 limit stops the six-input NAND at 12 fingers after about 29 s, and an AOI2222 at 0.74/0.96 um (two fingers),
 which would need 1,631,904 states, after about 39 s.
 
+Stages side by side
+~~~~~~~~~~~~~~~~~~~
+
+Each stage is searched on its own, and its runs are placed left to right in stage order. Where the last run of a
+stage and the first run of the next can both end on the rails in both networks (VSS in the NMOS strip and VDD in the
+PMOS strip), the planner turns them end to end as needed so that they face each other on those rails, and records
+the boundary in the plan's ``shared`` list. The gate assembly then draws the two runs as one strip in each network,
+with the VSS column and the VDD column between the two stages, instead of two strips a diffusion break apart.
+
+BUF_X2 shows it. Its first stage is ``X_n`` from A, and its output inverter has two fingers of X_n, so the NMOS
+strip reads ``X_n | A | VSS | X_n | X | X_n | VSS`` and the PMOS strip the same with VDD. Turning a run end to end
+reverses its gates, its diffusion nets and the stage's part of the gate order, and leaves every device on the same
+nets. A run that already shares a boundary on its other side is not turned again, so in a function of three
+stages such as ``Y = !(!A & !B & C)`` the two input inverters share their rails and the last stage keeps a strip of
+its own. A run that does not end on both rails, such as a stage whose PUN ends on its output, keeps its own strip
+as well.
+
+A cell table entry can set ``share_rails = false`` to keep every stage in strips of its own. The test cells
+TECH_OFFSET and TECH_PARTIAL do, since the technique that each of them tests is needed only in that drawing.
+Every cell of one stage plans and draws as before (the plans and GDS of the table's cells were compared with those
+built before the change, byte for byte and by an XOR of every layer).
+
 CDL
 ---
 
 ``laneslice/cdl.py`` writes one device for each finger, in strip order, NMOS then PMOS for each stage, with the
-drain on the net nearer the stage's output. Ports are the inputs, the output, VDD, VSS, VNW and VSUB.
+drain on the net nearer the stage's output. A run that the planner turned to share a rail column is written in its
+turned order, so the CDL follows the plan that the layout draws. Ports are the inputs, the output, VDD, VSS, VNW and VSUB.

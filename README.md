@@ -22,11 +22,12 @@ analog block shares.
 | OAI21 | Y = !((A1 \| A2) & B1) | 5 | 12.096 | sg13g2_o21ai_1 | 9.072 | 1.33 |
 | NAND3 | Y = !(A & B & C) | 5 | 12.096 | sg13g2_nand3_1 | 9.072 | 1.33 |
 | NOR3 | Y = !(A \| B \| C) | 5 | 12.096 | sg13g2_nor3_1 | 9.072 | 1.33 |
+| BUF_X2 | X = A | 4 | 9.6768 | sg13g2_buf_2 | 9.072 | 1.07 |
 | TAP | ties VNW and VSUB, no logic | 2 | 4.8384 | none | | |
 | FILL | rails and wells across a gap, no device | 1 | 2.4192 | sg13g2_fill_1 | 1.8144 | 1.33 |
 
 Our areas are the figures `CELL.area_um2` of `signoff run signoff/laneslice.toml` on 2026-12-19 (NAND3 and NOR3
-on 2026-12-20), and the kit's
+on 2026-12-20, BUF_X2 on 2026-12-21), and the kit's
 are the `area` of its typical Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`). Every cell has its layout, CDL, LEF,
 Liberty at tt and ss, and Verilog; the Liberty and Verilog of TAP and FILL hold no signal pin, and TAP's bench
 `tap_isolation` stands in for logic and arcs. The second wave of cells is listed in `signoff/pending` until it is built.
@@ -47,9 +48,12 @@ A cell is added in one place, its entry in the cell table. Take a two-input NAND
     pins = { A = "input", B = "input", Y = "output" }
 
 The entry needs a function and its pins. `wn_ref` and `wp_ref` (um) give the reference inverter, and are taken
-from INV_X1 where the entry leaves them out. `sites` is optional for a logic cell: without it the cell is drawn as
-narrow as the gate assembly can wire it, and with it a width too narrow for the strips stops `make gds` with the
-least width that holds them. A cell with a fixed netlist must give `sites`, and may add keys of its signoff
+from INV_X1 where the entry leaves them out. A cell of several stages can give them as lists with one width a
+stage, first stage first (BUF_X2 has `wn_ref = [1.2, 0.5]`), and a single number serves every stage. The drive of
+a cell named `_Xn` scales the last stage only. Stages whose strips can meet at the rails share the VSS and VDD
+columns between them, and `share_rails = false` keeps every stage in strips of its own. `sites` is optional for a
+logic cell: without it the cell is drawn as narrow as the gate assembly can wire it, and with it a width too
+narrow for the strips stops `make gds` with the least width that holds them. A cell with a fixed netlist must give `sites`, and may add keys of its signoff
 `[[cell]]` entry in a `signoff` table (TAP names its bench there). The comment at the top of the table describes
 the keys that choose the gate order (`active`, `order`, `share_output`, `strips`).
 
