@@ -10,7 +10,7 @@ The cells were first sized for speed, so most of the study trades delay slack fo
 no slack (AOI22 and INV_X1) it takes capacitance off Y.
 
 NAND3 and NOR3 of the second wave were sized later to the same goal, which the specification prints for them as
-stretch rows that gate nothing. Their study is given after the central cells.
+stretch rows that gate nothing, and AOI21 followed. Their study is given after the central cells.
 
 Every figure below comes from ``signoff sim signoff/laneslice.toml kit_compare --corner tt`` and ``--corner ss``,
 once with ``--schematic`` (the committed CDL) and once on the extracted netlists, in the clone of the study on
@@ -254,3 +254,62 @@ less peak current at tt, and 1.8 % and 2.3 % at ss, on the extracted netlists (3
 2.3 %, on the schematic). The win is as thin as AOI22's. Run w5 of the cell as built gave the figures of w2, and
 NAND3's of w4, to the last printed digit. In w5 every logic cell won at both corners, and ``wins`` stayed at 4,
 since it counts only the central cells.
+
+AOI21
+-----
+
+AOI21 must stay within 5 sites as well (1.4 times the 9.072 um2 of ``sg13g2_a21oi_1``). Folded at INV_X1's widths
+the gate assembly finds no wiring for it, so the study kept every device unfolded. The kit cell has 0.74 um NMOS
+and 1.12 um PMOS throughout, with B1's PMOS next to Y and the PMOS of A1 and A2 at VDD. Our NMOS stack of A1 and
+A2 is twice ``wn_ref`` and B1's NMOS is ``wn_ref`` alone, while all three PMOS are twice ``wp_ref``.
+
+The runs are the same commands as above, in the clone of AOI21 on 2026-12-21, with the plan, CDL and layout of
+AOI21 built but not its Liberty. Run w0 was made on the extracted netlists only.
+
+=====  =====  ===========================================================================================
+run    UTC    clone
+=====  =====  ===========================================================================================
+w0     00:05  0.6/0.3 um NMOS (stack/B1) and 1.11 um PMOS, the widths that the gate assembly first drew in 5
+              sites, in the planner's gate order A1 A2 B1 with B1's PMOS at VDD
+w1     00:11  0.8/0.4 um NMOS and 1.11 um PMOS, with ``share_output`` and ``strips = "channel"``
+w2     00:22  0.7/0.35 um NMOS and 1.13 um PMOS, as w1 otherwise
+w3     00:33  the widths of w2 in the kit cell's order (``order = ["B1", "A1", "A2"]``, B1's PMOS at Y)
+=====  =====  ===========================================================================================
+
+=====  ==========  =====  =========  ============  ============  ============  ============
+run    NMOS        PMOS   netlist    delay tt      peak tt       delay ss      peak ss
+=====  ==========  =====  =========  ============  ============  ============  ============
+kit    0.74        1.12   schematic  215.9         147.0         323.3         85.9
+kit                       extracted  207.0         145.6         309.9         85.0
+w0     0.6/0.3     1.11   extracted  207.7         140.8         326.1         82.3
+w1     0.8/0.4     1.11   schematic  220.0         142.9         329.8         83.8
+w1                        extracted  208.0         140.9         311.7         82.3
+w2     0.7/0.35    1.13   schematic  214.7         145.3         321.4         85.2
+w2                        extracted  206.3         143.0         309.2         83.5
+w3     0.7/0.35    1.13   schematic  211.4         147.9         316.1         86.5
+w3                        extracted  202.6         147.2         303.4         86.0
+=====  ==========  =====  =========  ============  ============  ============  ============
+
+The kit cell's worst arc is Y rising as A2 falls (207.0 ps at tt), and its peak comes from Y rising as B1 falls,
+when the charge of the node between the PMOS of B1 and those of A1 and A2 flows into Y and both A PMOS refill it
+from VDD. In our gate order B1's PMOS sits at VDD and feeds Y alone, so at about the kit's PMOS width (w0) our peak
+was 3.3 % lower. The same arc is our slowest rising one, however, since B1's PMOS charges the inner node and Y
+together. In w0 the worst arc was Y falling through B1's 0.3 um NMOS (207.7 ps), and at ss it was 16 ps slower than
+the kit cell.
+
+w1 widened the NMOS to 0.8/0.4 um, which took B1's falling arc to 168.6 ps, and put Y on one column of the NMOS
+strip with ``share_output`` and the strips against the channel. The worst arc was then B1's rising one, 1.0 ps
+slower than the kit cell's worst at tt and 1.8 ps at ss, with a peak 3.2 % lower. w2 traded some of that peak for
+delay. The PMOS grew by 20 nm to 1.13 um, and the NMOS narrowed to 0.7/0.35 um, which takes drain capacitance off
+Y while B1's falling arc (187.9 ps) stays clear of the rising ones. AOI21 then wins at both corners and on both
+netlists.
+
+w3 tried the kit cell's order at the widths of w2. It was 4.4 ps faster than the kit cell, but its peak rose
+above the kit's (147.2 uA against 145.6 uA at tt), because the arc of B1 again draws on both A PMOS. Narrowing its
+PMOS until the peak wins would give up most of that delay, and would leave the two margins thinner in sum than
+those of w2, so AOI21 keeps the order and widths of w2.
+
+At 0.7/0.35 um NMOS and 1.13 um PMOS (``wn_ref`` 0.35, ``wp_ref`` 0.565, gate order A2 A1 B1) AOI21 is 0.3 %
+faster than ``sg13g2_a21oi_1`` and draws 1.8 % less peak current at tt, and 0.2 % and 1.8 % at ss, on the
+extracted netlists (0.6 % and 1.2 %, and 0.6 % and 0.8 %, on the schematic). The delay margin (0.7 ps at both
+corners) is nearly as thin as INV_X1's, and comes from the same rising arc that sets the peak.
