@@ -274,6 +274,8 @@ w0     00:05  0.6/0.3 um NMOS (stack/B1) and 1.11 um PMOS, the widths that the g
 w1     00:11  0.8/0.4 um NMOS and 1.11 um PMOS, with ``share_output`` and ``strips = "channel"``
 w2     00:22  0.7/0.35 um NMOS and 1.13 um PMOS, as w1 otherwise
 w3     00:33  the widths of w2 in the kit cell's order (``order = ["B1", "A1", "A2"]``, B1's PMOS at Y)
+w4     01:08  w2 with its strips at the rails, the cell as built (extracted netlist only, since its CDL is
+              that of w2)
 =====  =====  ===========================================================================================
 
 =====  ==========  =====  =========  ============  ============  ============  ============
@@ -288,6 +290,7 @@ w2     0.7/0.35    1.13   schematic  214.7         145.3         321.4         8
 w2                        extracted  206.3         143.0         309.2         83.5
 w3     0.7/0.35    1.13   schematic  211.4         147.9         316.1         86.5
 w3                        extracted  202.6         147.2         303.4         86.0
+w4     0.7/0.35    1.13   extracted  203.9         143.2         305.3         83.7
 =====  ==========  =====  =========  ============  ============  ============  ============
 
 The kit cell's worst arc is Y rising as A2 falls (207.0 ps at tt), and its peak comes from Y rising as B1 falls,
@@ -309,7 +312,14 @@ above the kit's (147.2 uA against 145.6 uA at tt), because the arc of B1 again d
 PMOS until the peak wins would give up most of that delay, and would leave the two margins thinner in sum than
 those of w2, so AOI21 keeps the order and widths of w2.
 
-At 0.7/0.35 um NMOS and 1.13 um PMOS (``wn_ref`` 0.35, ``wp_ref`` 0.565, gate order A2 A1 B1) AOI21 is 0.3 %
-faster than ``sg13g2_a21oi_1`` and draws 1.8 % less peak current at tt, and 0.2 % and 1.8 % at ss, on the
-extracted netlists (0.6 % and 1.2 %, and 0.6 % and 0.8 %, on the schematic). The delay margin (0.7 ps at both
-corners) is nearly as thin as INV_X1's, and comes from the same rising arc that sets the peak.
+The planted fault that swaps A1 and B1 in the planner's gate binding must be drawn in the same 5 sites. With the
+strips of w2 against the channel, the gate assembly found no way for Y in the swapped copy, so w4 places the
+strips at the rails (the default), where both the cell and the swapped copy are wired. This lengthens Y's
+columns, yet on the extracted netlist the worst arc became 2.4 ps faster at tt and the peak rose by only 0.3 uA,
+so the margins of w4 are wider than those of w2. We have not looked into why the channel placement was slower
+here.
+
+At 0.7/0.35 um NMOS and 1.13 um PMOS (``wn_ref`` 0.35, ``wp_ref`` 0.565, gate order A2 A1 B1, strips at the
+rails) AOI21 is 1.5 % faster than ``sg13g2_a21oi_1`` and draws 1.6 % less peak current at tt, and 1.5 % and
+1.5 % at ss, on the extracted netlists of w4 (0.6 % and 1.2 %, and 0.6 % and 0.8 %, on the schematic of w2).
+Its peak and its worst delay come from the same rising arc, as in NOR3.
