@@ -154,7 +154,7 @@ picture: $(BLOCK)/6_final.odb
 
 # test cells of the gate assembly (tests/cases/cells_cases.toml), judged by signoff/cases.toml
 CASE_TABLE := tests/cases/cells_cases.toml
-CASES := BREAK1 FOLD2 FOLD1 ACT_NAND4_OUT ACT_NAND4_RAIL ACT_NAND2 TECH_OFFSET TECH_CROSSING TECH_BRIDGE TECH_PARTIAL NOR3_CNTF NOR4_CNTF NAND3_GRID
+CASES := BREAK1 FOLD2 FOLD1 ACT_NAND4_OUT ACT_NAND4_RAIL ACT_NAND2 TECH_OFFSET TECH_CROSSING TECH_BRIDGE TECH_PARTIAL NOR3_CNTF NOR4_CNTF NAND3_GRID FOLD4
 cases: $(CASES:%=build/cases/gds/%.gds) $(CASES:%=build/cases/cells/%.cdl) $(CASES:%=build/cases/lef/%.lef)
 build/cases/plan/%.json: $(CASE_TABLE) laneslice/plan.py laneslice/table.py laneslice/networks.py laneslice/euler.py laneslice/logic.py build/template.json
 	$(PYTHON) -m laneslice.plan --table $(CASE_TABLE) build/template.json build/cases/plan $*

@@ -200,6 +200,7 @@ FOLD1           an inverter in two fingers
 NOR3_CNTF       NOR3 at 0.5/0.74 um in 9 sites, NMOS fingers narrower than the contact pad beside wide PMOS fingers
 NOR4_CNTF       NOR4 at 0.5/0.74 um in 11 sites, the same
 NAND3_GRID      NAND3 at 1.48/2.24 um in 11 sites, 2.24 um of PMOS in three fingers of 0.745 um
+FOLD4           an inverter at 4/6 um in 6 sites, four fingers in each strip against the rails
 ==============  ==========================================================================================
 
 The activity study's cells (ACT_NAND4_OUT, ACT_NAND4_RAIL and ACT_NAND2) are judged with them.

@@ -113,3 +113,12 @@ sites = 11
 wn_ref = 1.48
 wp_ref = 2.24
 pins = { A = "input", B = "input", C = "input", Y = "output" }
+
+# Folded: four fingers in each strip against the rails, wider than INV_X4's three, with Y on two columns and the
+# rail on three.
+[FOLD4]
+function = "Y = !A"
+sites = 6
+wn_ref = 4.0
+wp_ref = 6.0
+pins = { A = "input", Y = "output" }
