@@ -27,10 +27,12 @@ and the part is listed in ``signoff/pending``.
      - ``tests/test_template.py`` checks the limits against the rules, and ``mos_strip`` refuses a finger above
        its limit (``tests/test_strip.py``). ``tests/test_planner.py`` plans NAND4 at ``wn_ref`` = 0.74 um, NOR3
        and INV_X4 folded (finger counts, finger widths, a consistent order and the joined internal nets), and
-       ``tests/test_cdl.py`` writes the eight 1.48 um NMOS fingers of that NAND4. The first folded cells drawn
-       are the test cells FOLD2 (a two-stack of 2.4 um NMOS in two fingers a device, its inner net contacted and
-       joined) and FOLD1, which pass ``drc`` and ``lvs`` in ``signoff run signoff/cases.toml --only drc,lvs``
-       in every ``make check``. No library cell is folded yet.
+       INV_X4 at the widths of the cell table, and ``tests/test_cdl.py`` writes the eight 1.48 um NMOS fingers of
+       that NAND4. The first folded cells drawn were the test cells FOLD2 (a two-stack of 2.4 um NMOS in two
+       fingers a device, its inner net contacted and joined) and FOLD1, and FOLD4 (four fingers in each strip
+       against the rails) joined them. All three go through ``drc`` and ``lvs`` in ``signoff run
+       signoff/cases.toml --only drc,lvs`` in every ``make check``. INV_X4, three fingers in each strip, is the
+       first folded library cell, judged by every check of ``signoff run signoff/laneslice.toml``.
    * - R2
      - high
      - View targets that write straight into the committed folders let a stale view pass ``rebuilt``.

@@ -3,7 +3,7 @@ Kit comparison bench
 
 The bench ``kit_compare`` sets each logic cell beside the kit cell of the same function (INV_X1 and
 ``sg13g2_inv_1``, NAND4 and ``sg13g2_nand4_1``, AOI22 and ``sg13g2_a22oi_1``, OAI21 and ``sg13g2_o21ai_1``, NAND3
-and ``sg13g2_nand3_1``, NOR3 and ``sg13g2_nor3_1``) and
+and ``sg13g2_nand3_1``, NOR3 and ``sg13g2_nor3_1``, INV_X4 and ``sg13g2_inv_4``) and
 measures the worst-arc delay and the peak supply current of both. The specification's row ``peak_idd_wins`` counts
 the central cells that draw a lower peak current than their kit cell with a worst-arc delay no larger than the kit
 cell's, at each corner on its own. The central cells are those marked ``central = true`` in the cell table. Every
@@ -21,7 +21,7 @@ Magic from its layout in the same way, so the project keeps no kit netlist.
 Our cell and its kit cell hang on the same input sources, each with its own 23.4 fF load. Every supply pin is fed
 through its own 0 V source from one ``vdd`` node, so the current of each cell is read apart: VDD plus VNW for ours
 (VDD alone is printed beside it) and VDD for the kit's, whose wells are tied inside. The control block runs one
-transient for each input edge of every arc and side state that makes the output follow the input, 56 in all. Each
+transient for each input edge of every arc and side state that makes the output follow the input, 58 in all. Each
 starts from a fresh DC operating point, because a train of edges leaves the inner nodes of a stack unsettled.
 
 =====================  ===========================================================================

@@ -9,8 +9,8 @@ low, so it follows the width of the conducting PMOS. The worst delay follows tha
 The cells were first sized for speed, so most of the study trades delay slack for peak current, and where there is
 no slack (AOI22 and INV_X1) it takes capacitance off Y.
 
-NAND3 and NOR3 of the second wave were sized later to the same goal, which the specification prints for them as
-stretch rows that gate nothing. Their study is given after the central cells.
+NAND3, NOR3 and INV_X4 of the second wave were sized later to the same goal, which the specification prints for
+them as stretch rows that gate nothing. Their study is given after the central cells.
 
 Every figure below comes from ``signoff sim signoff/laneslice.toml kit_compare --corner tt`` and ``--corner ss``,
 once with ``--schematic`` (the committed CDL) and once on the extracted netlists, in the clone of the study on
@@ -254,3 +254,119 @@ less peak current at tt, and 1.8 % and 2.3 % at ss, on the extracted netlists (3
 2.3 %, on the schematic). The win is as thin as AOI22's. Run w5 of the cell as built gave the figures of w2, and
 NAND3's of w4, to the last printed digit. In w5 every logic cell won at both corners, and ``wins`` stayed at 4,
 since it counts only the central cells.
+
+INV_X4
+------
+
+``sg13g2_inv_4`` holds 2.96 um of NMOS and 4.48 um of PMOS, each as one device of four 0.74 um and 1.12 um
+fingers. INV_X4 may take 6 sites (1.4 times the kit's 10.8864 um2). The planner scales the reference widths of an
+``_X4`` entry by 4, so INV_X1's 0.66/1.115 um give 2.64/4.46 um. That PMOS needs three fingers of at most 1.92 um,
+and the NMOS takes the same count, so each strip holds three fingers with Y on two columns, one between two fingers
+and one at the strip's end. The gate assembly wires it in 5 sites in every run below.
+
+The bench is the one of the other cells, with a 96.6 ps input transition and 23.4 fF on Y, the same load as
+INV_X1's. That is a light load for a cell four times as strong. Of the 39.9 fC that ``sg13g2_inv_4`` draws for a
+rising Y at tt, the load takes 28.1 fC, and the rest goes into the cell's own drains, wiring and crossover current.
+The worst arc of both cells is Y rising, and the peak current comes from the same arc, so as for NOR3 both follow
+the PMOS width, and our cell can win only by the capacitance that it keeps off Y. Since a light load favours
+exactly that, the later runs set the cell at four times the load as well (93.6 fF, with ``--at cload=93.6f``).
+
+Run v0 used ``signoff/laneslice.toml`` as ``make views`` writes it, with INV_X4's plan, CDL and layout built but
+without its Liberty. Runs v1 to v4 and v6 to v10 used a copy of that configuration in ``build/scratch`` whose bench
+holds only INV_X1 and INV_X4 beside their kit cells (written by ``python -m laneslice.kitbench --table`` from a
+table of those two, and read by ``python -m laneslice.kitpost --table`` from the same table), so that each run took
+11 s. A run of that bench on the cell of v0 gave v0's figures of INV_X4 and ``sg13g2_inv_4`` to the last printed
+digit. Each run is ``signoff sim CONFIG kit_compare --corner tt,ss -j 2``, on the extracted netlists and then with
+``--schematic``, pinned to two cores, in the clone of INV_X4 on 2026-12-21. Runs v5 and v11 are the spec check of
+``signoff run`` on the cell as built by ``make views``, followed by the schematic run of the whole bench.
+
+=====  ============  ====================================================================================
+run    UTC           clone
+=====  ============  ====================================================================================
+v0     00:05         INV_X1's widths times 4 (2.64/4.455 um drawn), strips against the rails
+v1     00:10         the same widths, ``strips = "channel"``
+v2     00:11         PMOS at ``wp_ref`` 1.1 (4.395 um drawn)
+v3     00:11         NMOS at ``wn_ref`` 0.64 (2.565 um drawn), PMOS as in v2
+v4     00:12         PMOS at ``wp_ref`` 1.09 (4.365 um drawn), NMOS as in v3
+v5     00:23, 00:28  the widths of v3 with every view built
+v6     00:31, 00:35  the cell of v3 at 93.6 fF (the schematic at both loads)
+v7     00:31, 00:34  the cell of v1 at 23.4 and 93.6 fF
+v8     00:32, 00:34  NMOS as in v3, PMOS at ``wp_ref`` 1.118 (4.47 um drawn), at 23.4 and 93.6 fF
+v9     00:32, 00:35  PMOS at ``wp_ref`` 1.12 (4.485 um drawn), at 23.4 and 93.6 fF
+v10    00:33         the cell of v8 at 11.7, 23.4, 46.8, 93.6 and 187.2 fF, extracted only
+v11    00:48, 00:53  the widths of v8 with every view built
+=====  ============  ====================================================================================
+
+The first time given is the start of the extracted run and the second that of the schematic run. The CDL of v0
+and v1 is the same, so v0 has no schematic run of its own. The worst delay is the larger of the two arcs, and the
+peak is that of Y rising in every run.
+
+=====  =====  =====  =========  ============  ============  ============  ============
+run    NMOS   PMOS   netlist    delay tt      peak tt       delay ss      peak ss
+=====  =====  =====  =========  ============  ============  ============  ============
+kit    2.96   4.48   schematic  61.6          591.5         80.0          453.9
+kit                  extracted  62.9          587.4         81.5          447.5
+v0     2.64   4.455  extracted  62.8          577.0         81.6          437.9
+v1     2.64   4.455  schematic  63.8          598.6         83.0          452.7
+v1                   extracted  61.8          575.6         80.5          439.9
+v2     2.64   4.395  schematic  64.2          594.9         83.4          448.5
+v2                   extracted  62.2          571.7         80.9          436.1
+v3     2.565  4.395  schematic  64.1          593.7         83.3          448.0
+v3                   extracted  62.1          570.9         80.8          435.6
+v4     2.565  4.365  schematic  64.3          591.9         83.5          445.9
+v4                   extracted  62.3          569.1         81.0          433.7
+v8     2.565  4.47   schematic  63.9          598.6         82.8          453.3
+v8                   extracted  61.9          575.7         80.4          440.3
+v9     2.565  4.485  schematic  63.9          599.7         82.9          454.3
+v9                   extracted  61.9          576.6         80.4          441.3
+=====  =====  =====  =========  ============  ============  ============  ============
+
+At 93.6 fF:
+
+=====  =====  =====  =========  ============  ============  ============  ============
+run    NMOS   PMOS   netlist    delay tt      peak tt       delay ss      peak ss
+=====  =====  =====  =========  ============  ============  ============  ============
+kit    2.96   4.48   schematic  113.9         894.7         156.6         538.3
+kit                  extracted  114.7         885.0         158.1         531.2
+v6     2.565  4.395  schematic  117.0         875.0         162.2         524.4
+v6                   extracted  115.2         866.0         159.5         517.6
+v7     2.64   4.455  schematic  116.1         885.7         160.9         531.0
+v7                   extracted  114.4         876.4         158.2         524.1
+v8     2.565  4.47   schematic  115.8         888.2         160.4         532.5
+v8                   extracted  114.1         878.9         157.7         525.6
+v9     2.565  4.485  schematic  115.6         890.8         160.1         534.2
+v9                   extracted  113.9         881.5         157.4         527.2
+=====  =====  =====  =========  ============  ============  ============  ============
+
+With INV_X1's widths and its strips against the rails (v0), INV_X4 draws 1.8 % less peak current than the kit cell
+at tt, since its PMOS is 25 nm narrower and its NMOS 0.32 um narrower, but it is as slow (62.83 against 62.86 ps at
+tt) and 0.14 ps slower at ss. The extracted netlist gives Y 1.27 fF of wiring capacitance to the rails and bodies,
+against 1.11 fF in the kit cell. With ``strips = "channel"`` (v1) that falls to 0.33 fF, and the cell wins by about
+1 ps at both corners. The next three runs traded that slack for peak current. A PMOS of 4.395 um (v2) lowers the
+peak by 0.7 % at tt, and an NMOS of 2.565 um (v3) takes drain off Y while its falling arc stays behind the rising
+one (61.9 against 62.1 ps at tt). A PMOS of 4.365 um (v4) lowers the peak by another 1.8 uA but leaves the ss delay
+only 0.5 ps short of the kit's, so v3 was built first (v5, the figures of v3 to the last printed digit).
+
+At four times the load the picture changes, because Y's own capacitance weighs less there and the drive of the
+PMOS counts for more. The cell of v3 loses at 93.6 fF at both corners (v6), by 0.6 ps at tt and 1.4 ps at ss, and
+the cell of v1 by 0.05 ps at ss (v7). A PMOS of 4.47 um with v3's NMOS (v8) wins at both loads and both corners,
+with its falling arc now the worst at 23.4 fF (61.9 ps at tt). At 4.485 um (v9), wider than the kit's PMOS, the
+win at 93.6 fF grows, but the peak at 23.4 fF comes within 1.4 % of the kit's, so v8 is kept. Across the loads of
+v10, the cell of v8 wins from 11.7 to 93.6 fF at both corners, and at 187.2 fF at tt, while at 187.2 fF at ss it is
+0.7 ps (0.3 %) slower than the kit cell (260.2 against 259.5 ps) at 1.1 % less peak current.
+
+No run wins on the schematic. Our CDL gives three devices of one finger each without drain areas, and the kit's
+ngspice model of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` then gives each finger a full drain of its width times
+0.34 um, while the kit's single four-finger device shares its drains and gets its width times 0.19 um in all. The
+schematic therefore gives our Y 1.55 times the kit's NMOS drain area and 1.79 times its PMOS drain area. The
+extracted netlists carry the drawn areas, and the specification's row is judged on them. In v8 they give Y 0.62 pm2
+of NMOS and 1.07 pm2 of PMOS drain against the kit cell's 0.56 and 0.85 pm2, so our Y has more drain than the kit's
+in the layout as well, because one of its two columns in each strip lies at the strip's end and is not shared by
+two fingers. The cell wins by its shorter wiring. Four fingers in each strip would put Y on inner columns only, but
+the planner takes the least finger count that holds the widths, and the table has no key that asks for more.
+
+At 0.855/1.49 um fingers (``wn_ref`` 0.64, ``wp_ref`` 1.118) INV_X4 is 1.5 % faster than ``sg13g2_inv_4`` and draws
+2.0 % less peak current at tt, and 1.3 % and 1.6 % at ss, on the extracted netlists of v11, which gave the figures
+of v8 to the last printed digit. On the schematic it is 3.6 % slower at both corners. The win is thin, like AOI22's
+and NOR3's, and at ss it ends between 93.6 and 187.2 fF. INV_X4 is drawn in 5 sites (12.096 um2, 1.11 times the kit
+cell's area).

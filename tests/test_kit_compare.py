@@ -39,7 +39,7 @@ def test_committed_deck_is_the_generators():
 def test_runs_of_every_arc_and_side_state():
     plan = kitbench.runs(CELLS)
     counts = {cell: sum(run.cell == cell for run in plan) for cell, _, _ in CELLS}
-    assert counts == {"INV_X1": 2, "NAND4": 8, "AOI22": 24, "OAI21": 10, "NAND3": 6, "NOR3": 6}
+    assert counts == {"INV_X1": 2, "NAND4": 8, "AOI22": 24, "OAI21": 10, "NAND3": 6, "NOR3": 6, "INV_X4": 2}
     assert [run.number for run in plan] == list(range(1, len(plan) + 1))
     functions = {cell: function for cell, _, function in CELLS}
     for run in plan:

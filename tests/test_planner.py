@@ -395,6 +395,20 @@ def test_folded_inv_x4():
     assert stage["order"] == ["A", "A", "A"]
 
 
+def test_folded_inv_x4_of_the_table():
+    table = plan.read_table()
+    planned = plan.plan_cell("INV_X4", table["INV_X4"], table, LIMITS)
+    assert planned["reference"] == {"wn": 2.56, "wp": 4.472, "drive": 4}
+    (stage,) = planned["stages"]
+    # 4.472 um of PMOS needs three fingers, and each network takes the grid step nearest its share
+    check_folded(stage, {"A": 3}, 0.855, 1.49, [], [])
+    assert stage["order"] == ["A", "A", "A"] and stage["output_columns"] == 4
+    for kind, rail in (("nmos", "VSS"), ("pmos", "VDD")):
+        (run,) = stage[kind]["runs"]
+        assert run["nets"] == [rail, "Y", rail, "Y"]
+        assert all(device["drain"] == "Y" and device["source"] == rail for device in run["devices"])
+
+
 # the cell table
 
 def test_plans_of_the_table(tmp_path):
