@@ -124,3 +124,12 @@ function = "X = A & B"
 wn_ref = 0.5
 wp_ref = 0.74
 pins = { A = "input", B = "input", X = "output" }
+
+# Folded: four fingers in each strip against the rails, wider than INV_X4's three, with Y on two columns and the
+# rail on three.
+[FOLD4]
+function = "Y = !A"
+sites = 6
+wn_ref = 4.0
+wp_ref = 6.0
+pins = { A = "input", Y = "output" }
