@@ -45,9 +45,13 @@ def test_swapped_aoi22_inputs_differ(tmp_path):
 
 
 def test_enable_left_out_differs(tmp_path):
-    copy = edited(tmp_path, "OAI21 nand_enable (.A1(match), .A2(match), .B1(en)",
-                  "OAI21 nand_enable (.A1(match), .A2(match), .B1(match)")
+    copy = edited(tmp_path, "BUF_X2 buf_en (.A(en)", "BUF_X2 buf_en (.A(match)")
     assert_refused(run_proof(copy), "en=0")
+
+
+def test_tie_outputs_swapped_differ(tmp_path):
+    copy = edited(tmp_path, "TIE tie (.L_HI(tie_high), .L_LO(tie_low))", "TIE tie (.L_HI(tie_low), .L_LO(tie_high))")
+    assert_refused(run_proof(copy), "differs from")
 
 
 def test_missing_garbled_and_unknown_cell(tmp_path):
@@ -58,7 +62,7 @@ def test_missing_garbled_and_unknown_cell(tmp_path):
     garbled.write_text(text[:text.index("// bit XNORs")])
     assert_refused(run_proof(garbled), "ERROR")
 
-    unknown = edited(tmp_path, "INV_X1 inv_eq", "INV_X2 inv_eq")
+    unknown = edited(tmp_path, "INV_X4 inv_eq", "INV_X2 inv_eq")
     assert_refused(run_proof(unknown), "INV_X2")
 
     assert_refused(run_proof(NETLIST, models=tmp_path / "no_models"), "no cell models")

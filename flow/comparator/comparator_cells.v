@@ -1,21 +1,30 @@
 // 8-bit equality comparator with enable, built from the laneslice cells only.
-// Each bit is compared by an XNOR, an AOI22 fed with both inputs and their complements. A NAND4 over bits 0 to 3
-// and a NAND3 over bits 4 to 6 go low when those bits match, an INV_X1 does the same for bit 7, and a NOR3 of the
-// three is the byte match. An OAI21 with A1 and A2 tied is a NAND2 of that match and en, and an INV_X1 gives eq.
+// Bits 0 to 6 are compared by an XNOR each, an AOI22 fed with both inputs and their complements. Bit 7 is compared
+// by an XOR, an AOI21 whose product is a7 & b7 and whose third input is the NOR of a7 and b7 (a NOR3 with its spare
+// input held low by the TIE cell). A NAND4 over bits 0 to 3 and a NAND3 over bits 4 to 6 go high when those bits
+// differ, and a NOR3 of the two and the bit-7 XOR is the byte match. The enable is buffered by a BUF_X2. An OAI21
+// with one OR input held low is the NAND2 of the match and the enable, and an INV_X4 drives eq.
 module comparator (a, b, en, eq);
   input [7:0] a;
   input [7:0] b;
   input en;
   output eq;
 
-  wire [7:0] a_n;
-  wire [7:0] b_n;
-  wire [7:0] same;
+  wire [6:0] a_n;
+  wire [6:0] b_n;
+  wire [6:0] same;
+  wire tie_high;
+  wire tie_low;
+  wire neither7;
+  wire differs7;
   wire low_differs;
   wire high_differs;
-  wire top_differs;
   wire match;
+  wire en_buffered;
   wire eq_n;
+
+  // constants
+  TIE tie (.L_HI(tie_high), .L_LO(tie_low));
 
   // input complements
   INV_X1 inv_a0 (.A(a[0]), .Y(a_n[0]));
@@ -32,8 +41,6 @@ module comparator (a, b, en, eq);
   INV_X1 inv_b5 (.A(b[5]), .Y(b_n[5]));
   INV_X1 inv_a6 (.A(a[6]), .Y(a_n[6]));
   INV_X1 inv_b6 (.A(b[6]), .Y(b_n[6]));
-  INV_X1 inv_a7 (.A(a[7]), .Y(a_n[7]));
-  INV_X1 inv_b7 (.A(b[7]), .Y(b_n[7]));
 
   // bit XNORs
   AOI22 xnor0 (.A1(a[0]), .A2(b_n[0]), .B1(a_n[0]), .B2(b[0]), .Y(same[0]));
@@ -43,18 +50,21 @@ module comparator (a, b, en, eq);
   AOI22 xnor4 (.A1(a[4]), .A2(b_n[4]), .B1(a_n[4]), .B2(b[4]), .Y(same[4]));
   AOI22 xnor5 (.A1(a[5]), .A2(b_n[5]), .B1(a_n[5]), .B2(b[5]), .Y(same[5]));
   AOI22 xnor6 (.A1(a[6]), .A2(b_n[6]), .B1(a_n[6]), .B2(b[6]), .Y(same[6]));
-  AOI22 xnor7 (.A1(a[7]), .A2(b_n[7]), .B1(a_n[7]), .B2(b[7]), .Y(same[7]));
 
-  // partial matches, active low
+  // bit 7 XOR
+  NOR3 nor7 (.A(a[7]), .B(b[7]), .C(tie_low), .Y(neither7));
+  AOI21 xor7 (.A1(a[7]), .A2(b[7]), .B1(neither7), .Y(differs7));
+
+  // partial mismatches
   NAND4 nand_low (.A(same[0]), .B(same[1]), .C(same[2]), .D(same[3]), .Y(low_differs));
   NAND3 nand_high (.A(same[4]), .B(same[5]), .C(same[6]), .Y(high_differs));
-  INV_X1 inv_top (.A(same[7]), .Y(top_differs));
 
   // byte match
-  NOR3 nor_match (.A(low_differs), .B(high_differs), .C(top_differs), .Y(match));
+  NOR3 nor_match (.A(low_differs), .B(high_differs), .C(differs7), .Y(match));
 
   // enable
-  OAI21 nand_enable (.A1(match), .A2(match), .B1(en), .Y(eq_n));
-  INV_X1 inv_eq (.A(eq_n), .Y(eq));
+  BUF_X2 buf_en (.A(en), .X(en_buffered));
+  OAI21 nand_enable (.A1(match), .A2(tie_low), .B1(en_buffered), .Y(eq_n));
+  INV_X4 inv_eq (.A(eq_n), .Y(eq));
 
 endmodule

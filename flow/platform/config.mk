@@ -21,8 +21,9 @@ export LANESLICE_FILL_CELLS = FILL
 export FILL_CELLS =
 export DONT_USE_CELLS = TAP FILL
 
-# The central cells hold no buffer, tie or clock cell, so every step that adds cells stays off; with
-# REMOVE_ABC_BUFFERS the floorplan removes buffers (there are none) instead of repairing timing.
+# The library's buffer (BUF_X2) and tie cell (TIE) go only where the structural netlist puts them, so every step
+# that adds cells stays off. With REMOVE_ABC_BUFFERS the floorplan removes buffers instead of repairing timing, and
+# it passes over the netlist's BUF_X2, which dont_touch.tcl has marked before it runs.
 export SKIP_REPAIR_TIE_FANOUT = 1
 export DONT_BUFFER_PORTS = 1
 export SKIP_INCREMENTAL_REPAIR = 1
