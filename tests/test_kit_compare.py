@@ -39,7 +39,7 @@ def test_committed_deck_is_the_generators():
 def test_runs_of_every_arc_and_side_state():
     plan = kitbench.runs(CELLS)
     counts = {cell: sum(run.cell == cell for run in plan) for cell, _, _ in CELLS}
-    assert counts == {"INV_X1": 2, "NAND4": 8, "AOI22": 24, "OAI21": 10, "NAND3": 6, "NOR3": 6}
+    assert counts == {"INV_X1": 2, "NAND4": 8, "AOI22": 24, "OAI21": 10, "NAND3": 6, "NOR3": 6, "BUF_X2": 2}
     assert [run.number for run in plan] == list(range(1, len(plan) + 1))
     functions = {cell: function for cell, _, function in CELLS}
     for run in plan:
@@ -99,7 +99,7 @@ def write_folder(folder, shape=shape_of, drop=lambda line: False, end=END, cells
             rising = run.output_edge == "rise"
             low, high = (values["from"], values["to"]) if rising else (1 - values["from"], 1 - values["to"])
             middle = MIDDLE + values["delay"]
-            columns[f"v({kitbench.node(name, 'Y')})"] = ramp(time, middle - 50e-12, 100e-12, low * VDD, high * VDD)
+            columns[f"v({kitbench.node(name, run.output)})"] = ramp(time, middle - 50e-12, 100e-12, low * VDD, high * VDD)
             currents[f"i(vdd_{name.lower()})"] = pulse(time, middle, values["peak"])
             if "vnw" in meters:
                 currents[f"i(vnw_{name.lower()})"] = pulse(time, middle, values["vnw"])
@@ -468,7 +468,7 @@ def test_rising_charge_against_c_vdd(bench):
     figures, _ = bench
     for cell, kit, function in CELLS:
         for name in (cell, kit):
-            charge = (load() + capacitance_on(name)) * VDD * 1e15
+            charge = (load() + capacitance_on(name, function.output)) * VDD * 1e15
             for pin in function.inputs:
                 assert charge <= figures[f"{name}_{pin}_rise_q_fc"] <= 1.6 * charge, (name, pin)
             if name in ("INV_X1", "sg13g2_inv_1"):
@@ -486,8 +486,8 @@ def test_peak_against_c_dv_dt(bench):
         path = folder / f"kc{named[(run.cell, run.kit, run.describe())]}.txt"
         columns = dict(zip(path.read_text().split("\n", 1)[0].split(), np.loadtxt(path, skiprows=1).T))
         for name, meters in ((run.cell, ("vdd", "vnw")), (run.kit, ("vdd",))):
-            volts = columns[f"v({kitbench.node(name, 'Y')})"]
-            needed = (load() + capacitance_on(name)) * np.max(np.diff(volts) / np.diff(columns["time"]))
+            volts = columns[f"v({kitbench.node(name, run.output)})"]
+            needed = (load() + capacitance_on(name, run.output)) * np.max(np.diff(volts) / np.diff(columns["time"]))
             peak = sum(columns[f"i({meter}_{name.lower()})"] for meter in meters).max()
             assert needed <= peak <= 1.6 * needed, (name, run.describe(), needed, peak)
             if name in ("INV_X1", "sg13g2_inv_1"):
