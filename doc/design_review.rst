@@ -270,7 +270,11 @@ and the part is listed in ``signoff/pending``.
        BUF_X2 with stand-in figures. The test cell SHARED_AND2 passes ``drc`` and ``lvs`` in ``signoff run
        signoff/cases.toml``. The cells of one stage were drawn and planned again and compared with the drawings
        before the change, plans byte for byte and GDS by an XOR of every layer. BUF_X2 in 4 sites was sized by the
-       kit comparison runs b0 to b5 of the sizing study.
+       kit comparison runs b0 to b5 of the sizing study. ``signoff run signoff/laneslice.toml --only
+       drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,rebuilt`` on 2026-12-21 passed every check but
+       ``abutment``, with ``BUF_X2_vs_kit`` met at tt and ss. ``abutment`` failed pSD.a and pSD.b at a corner where
+       two TAPs stand diagonally between NOR3 and OAI21 in abutting rows, a placement that BUF_X2's width brings
+       into the check's sample; the same check with BUF_X2 left out of the configuration passed.
    * - R26
      - medium
      - Making the build add a cell in one place by a rule that copies the CDL into ``cells/`` or writes
