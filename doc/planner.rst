@@ -177,8 +177,9 @@ as well.
 
 A cell table entry can set ``share_rails = false`` to keep every stage in strips of its own. The test cells
 TECH_OFFSET and TECH_PARTIAL do, since the technique that each of them tests is needed only in that drawing.
-Every cell of one stage plans and draws as before (the plans and GDS of the table's cells were compared with those
-built before the change, byte for byte and by an XOR of every layer).
+Every cell of one stage plans and draws as before. On 2026-12-21 the plans of the table's cells were compared with
+those built before the change byte for byte, and their GDS and those of the test cells by an XOR of every layer and
+by their labels.
 
 CDL
 ---
