@@ -114,7 +114,8 @@ def test_latch_in_a_cell_model_stops_the_proof(tmp_path):
 
 
 def test_netlist_uses_every_cell_and_nothing_else():
-    logic_cells = {name for name, entry in table.read().items() if entry.get("function")}
+    # every cell with a signal pin: the logic cells and TIE, whose outputs are constants
+    logic_cells = {name for name, entry in table.read().items() if entry.get("pins")}
     body = NETLIST.read_text().partition(");")[2]
     instances = re.findall(r"^\s*([A-Za-z_]\w*)\s+[A-Za-z_]\w*\s*\(", body, re.MULTILINE)
     assert instances and set(instances) == logic_cells
