@@ -10,13 +10,13 @@ across a gap.
 How the views carry them
 ------------------------
 
-=================  ======================================================  ==============================================
-view               INV_X1                                                  TAP
-=================  ======================================================  ==============================================
-GDS labels         VNW as a text on NWell (31/0), VSUB on 40/25            VNW and VSUB on Metal3 (30/25, pin 30/2)
-CDL                ``A Y VDD VSS VNW VSUB``, NMOS bulk VSUB, PMOS bulk VNW  ``VDD VSS VNW VSUB``, no device
-LEF                pins A, Y, VDD, VSS, and VNW and VSUB without geometry   VDD and VSS on Metal1, VNW and VSUB on Metal4
-=================  ======================================================  ==============================================
+=================  ========================================================  ==============================================
+view               INV_X1                                                    TAP
+=================  ========================================================  ==============================================
+GDS labels         VNW as a text on NWell (31/0), VSUB on 40/25              VNW and VSUB on Metal3 (30/25, pin 30/2)
+CDL                ``A Y VDD VSS VNW VSUB``, NMOS bulk VSUB, PMOS bulk VNW   ``VDD VSS VNW VSUB``, no device
+LEF                pins A, Y, VDD, VSS, and VNW and VSUB without geometry     VDD and VSS on Metal1, VNW and VSUB on Metal4
+=================  ========================================================  ==============================================
 
 Magic reads a text on NWell drawing (31/0) as a well label and a text on 40/25 as a substrate label (the kit's
 ``calma NWELL 31 0`` and ``SUBTXT 40 25`` input layers). A text on 31/25 is dropped, so the VNW label sits on the

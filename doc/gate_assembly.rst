@@ -97,6 +97,19 @@ reached, and is never drawn with a short or an open.
 
 Logic cells use GatPoly and Metal1 only. Metal2 and above stay free for the router of the block.
 
+The router checks M1.b for every grid edge that a search looks at, against the Metal1 of the other nets. It looks
+the metal up in columns 0.5 um wide and keeps that lookup while the metal is unchanged, so each check reads only
+the shapes near the edge. ``tests/test_router.py`` compares the check with the plain distance of two boxes on every
+side and corner, and after each kind of change to the metal.
+
+Wiring techniques
+-----------------
+
+The kit's cells wire a crossing output with Metal1 alone by a few techniques, and the builder has them as
+choices of the router. It first wires a cell as above. Where that fails at a width, it tries again with all of
+them:
+
+===================  ===========================================================================================
 technique            what the router may then do
 ===================  ===========================================================================================
 ``offset``           put a poly contact off its gate's centre, its pad on one side and still over the gate, so
@@ -161,20 +174,6 @@ functions (INV, BUF, NAND2 to NAND4, NOR2, NOR3, AND2, OR2, AOI21, AOI22, OAI21 
 technique and none that needs this one. Two pads that face each other need their centres 0.48 um apart, and where the channel is tall enough for that,
 the half tracks mostly give 0.63 um as well. ``tests/test_budgets.py`` checks the facing pads at the row pitch and
 5 nm under it, and the missing cell is a listed miss in ``signoff/pending``.
-=======
-The router checks M1.b for every grid edge that a search looks at, against the Metal1 of the other nets. It looks
-the metal up in columns 0.5 um wide and keeps that lookup while the metal is unchanged, so each check reads only
-the shapes near the edge. ``tests/test_router.py`` compares the check with the plain distance of two boxes on every
-side and corner, and after each kind of change to the metal.
-
-Wiring techniques
------------------
-
-The kit's cells wire a crossing output with Metal1 alone by a few techniques, and the builder has them as
-choices of the router. It first wires a cell as above. Where that fails at a width, it tries again with all of
-them:
-
-===================  ====================================================================================
 
 Width
 -----

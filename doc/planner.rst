@@ -85,15 +85,15 @@ smallest in that order. Parallel fingers of one device are counted in one edge g
 the search. An input that the cell table names as ``active`` stays first in every chain that holds it, nearest
 the output, and the search permutes only the others.
 
-=============================  =========================  ======  ============
-function                       order                      breaks  chains moved
-=============================  =========================  ======  ============
-``Y=(A+B+C*D)'``               A B C D                    0       0
-``Y=(A*B+C*D)'``               A B D C                    0       0
-``Y=!(A & (B | C) & D)``       A D B C                    0       1
-``Y=!((A | B) & (C | D) | E)`` A B, C D E                 1       0
-NAND4 at ``wn_ref`` 0.74 um    A A B C D D C B            0       0
-=============================  =========================  ======  ============
+===============================  =========================  ======  ============
+function                         order                      breaks  chains moved
+===============================  =========================  ======  ============
+``Y=(A+B+C*D)'``                 A B C D                    0       0
+``Y=(A*B+C*D)'``                 A B D C                    0       0
+``Y=!(A & (B | C) & D)``         A D B C                    0       1
+``Y=!((A | B) & (C | D) | E)``   A B, C D E                 1       0
+NAND4 at ``wn_ref`` 0.74 um      A A B C D D C B            0       0
+===============================  =========================  ======  ============
 
 The first two are the lecture's answers to Examples 2 and 3 of "Physical design of complex logic gates". For
 ``Y=(A*B+C*D)'`` the order A, B, C, D is consistent as well, but only with the C and D chain reversed, so the

@@ -9,11 +9,8 @@ low, so it follows the width of the conducting PMOS. The worst delay follows tha
 The cells were first sized for speed, so most of the study trades delay slack for peak current, and where there is
 no slack (AOI22 and INV_X1) it takes capacitance off Y.
 
-NAND3 and NOR3 of the second wave were sized later to the same goal, which the specification prints for them as
-stretch rows that gate nothing, and AOI21 followed. Their study is given after the central cells.
-
-NAND3, NOR3 and INV_X4 of the second wave were sized later to the same goal, which the specification prints for
-them as stretch rows that gate nothing. Their study is given after the central cells.
+NAND3, NOR3, AOI21, INV_X4 and BUF_X2 of the second wave were sized later to the same goal, which the
+specification prints for them as stretch rows that gate nothing. Their study is given after the central cells.
 
 Every figure below comes from ``signoff sim signoff/laneslice.toml kit_compare --corner tt`` and ``--corner ss``,
 once with ``--schematic`` (the committed CDL) and once on the extracted netlists, in the clone of the study on
@@ -258,78 +255,6 @@ less peak current at tt, and 1.8 % and 2.3 % at ss, on the extracted netlists (3
 NAND3's of w4, to the last printed digit. In w5 every logic cell won at both corners, and ``wins`` stayed at 4,
 since it counts only the central cells.
 
-BUF_X2
-------
-
-BUF_X2 must stay within 1.4 times the area of ``sg13g2_buf_2`` (9.072 um2), which allows 5 sites. The kit cell's
-first stage is 0.64/1.0 um (NMOS/PMOS) and its output inverter 1.48/2.24 um. Our two stages share the rail columns
-(the design note "Gate planner"), so one NMOS and one PMOS strip hold both, and the first stage has reference widths
-of its own (``wn_ref`` and ``wp_ref`` as lists, the drive of 2 on the output inverter alone).
-
-The bench meters the VDD port of each cell with its own 0 V source, and both stages of our cell and of the kit
-cell draw through that one port, so the peak current is that of the whole cell. Ours adds VNW, as for every cell.
-The input is a voltage ramp, so the first stage's input capacitance costs no delay in the bench. That is why we
-widen the first stage: it sharpens the edge at X_n, which lets a narrower output inverter keep the delay, and
-the output inverter's PMOS sets the peak, which is drawn on the rising output.
-
-Every run below is ``signoff sim signoff/laneslice.toml kit_compare --corner tt,ss -j 2`` on the extracted
-netlists and then the same with ``--schematic``, pinned to two cores, on 2026-12-21, in the working tree with
-BUF_X2's plan, CDL, layout and extracted netlist built but without its Liberty. The times are the starts of the
-extracted and the schematic run. The kit cell's figures did not change between runs.
-
-=====  ============  ============================================================================
-run    UTC           BUF_X2 (first stage; output inverter, NMOS/PMOS)
-=====  ============  ==========================================================================================
-b0     00:09, 00:14  the kit's widths, 0.64/1.0 um; 1.48/2.24 um in two fingers, 5 sites. Only the schematic
-                     run's figures were kept; the extracted run won at tt and missed at ss.
-b1     00:21, 00:27  1.2/1.8 um; 1.48/2.0 um in two fingers, 5 sites
-b2     00:31, 00:36  1.2/1.8 um; 1.2/1.7 um in one finger, 5 sites
-b3     00:43, 00:50  1.2/1.8 um; 1.0/1.6 um in one finger, 5 sites
-b4     00:53, 00:57  the kit's widths again, for the extracted figures that b0 did not keep
-b5     01:01         b3's widths in 4 sites, extracted only, since the schematic is b3's
-=====  ============  ==========================================================================================
-
-=====  ===========  =========  ============  ============  ============  ============
-run    widths       netlist    delay tt      peak tt       delay ss      peak ss
-=====  ===========  =========  ============  ============  ============  ============
-kit    kit's        schematic  119.2         397.3         166.9         228.1
-kit                 extracted  122.0         392.6         172.9         224.6
-b4     kit's        schematic  124.2         389.7         174.9         223.1
-b4                  extracted  119.9         392.2         169.6         224.7
-b1     1.48/2.0     schematic  107.9         375.4         152.5         219.6
-b1                  extracted  102.5         373.7         145.5         221.8
-b2     1.2/1.7      schematic  111.4         321.3         159.6         187.9
-b2                  extracted  107.9         317.2         155.6         187.2
-b3     1.0/1.6      schematic  111.8         303.6         161.2         178.5
-b3                  extracted  109.0         300.1         157.7         177.7
-b5     1.0/1.6      extracted  106.8         299.4         154.8         178.4
-=====  ===========  =========  ============  ============  ============  ============
-
-Delay is the worst arc in ps and peak the greatest current in uA. The widths column gives the output inverter, and
-the first stage is 1.2/1.8 um from b1 on. b0's schematic figures equal b4's to the last printed digit.
-
-At the kit's widths (b4) our cell is 2.1 ps faster than the kit cell at tt on the extracted netlists, with its
-peak 0.4 uA lower, but at ss its peak is 0.1 uA higher, so it does not win there. On the schematic it is 5 ps
-slower than the kit cell's schematic at tt. The worst arc is X falling at both corners, which waits for X_n to
-rise through the first stage's 1.0 um PMOS. b1 widens the first stage to 1.2/1.8 um and narrows the output
-PMOS to 2.0 um. Both arcs then get faster by 14 to 29 ps, while the peak drops by only 4.7 % at tt and 1.3 % at
-ss, so there is delay to trade. b2 takes the output inverter to 1.2/1.7 um, one finger, and the peak falls by
-another 15 % at both corners. In b3 the output
-NMOS goes down to 1.0 um, which takes gate capacitance off X_n, and the PMOS to 1.6 um. The two arcs are then
-within 1.6 ps of each other at tt and 1 ps at ss, and the schematic's margin at ss is 5.7 ps (3.4 %), so a further
-step would narrow both devices of the output inverter together and was not taken.
-
-With one finger in the output inverter, the strips hold two gates, X_n | A | VSS | X_n | X, and the gate assembly
-wires them in 4 sites as well. b5 draws b3's widths in 4 sites, whose shorter wires make both arcs 2.2 to 3.2 ps
-faster at a peak within 0.7 uA of b3's, and the table keeps that width. BUF_X2 at 1.2/1.8 um and 1.0/1.6 um
-(``wn_ref`` [1.2, 0.5], ``wp_ref`` [1.8, 0.8], 4 sites, 9.6768 um2, 1.07 times the kit cell's area) is 12.4 %
-faster than ``sg13g2_buf_2`` and draws 23.7 % less peak current at tt, and 10.5 % and 20.6 % at ss, on the
-extracted netlists (6.2 % and 23.6 %, and 3.4 % and 21.8 %, on the schematic of b3). The price is its input
-capacitance, which the bench does not count: A is 4.96 fF in our Liberty at tt against the kit's 2.62 fF (4.77 and
-2.45 fF at ss), 1.9 times as much, so the gate that drives BUF_X2 is slowed and draws more current itself. A cell
-that must keep the kit's input load would take a narrower first stage and a wider output inverter than ours, and
-lose part of the peak current saved here.
-=======
 AOI21
 -----
 
@@ -338,8 +263,9 @@ the gate assembly finds no wiring for it, so the study kept every device unfolde
 and 1.12 um PMOS throughout, with B1's PMOS next to Y and the PMOS of A1 and A2 at VDD. Our NMOS stack of A1 and
 A2 is twice ``wn_ref`` and B1's NMOS is ``wn_ref`` alone, while all three PMOS are twice ``wp_ref``.
 
-The runs are the same commands as above, in the clone of AOI21 on 2026-12-21, with the plan, CDL and layout of
-AOI21 built but not its Liberty. Run w0 was made on the extracted netlists only.
+The runs are the same commands as above, in the clone of AOI21 on 2026-12-21. Runs w0 to w3 had the plan, CDL
+and layout of AOI21 built but not its Liberty, and w4 followed the first ``make views`` (of w2). w0 and w4 were
+run on the extracted netlists only, w4 because its CDL is that of w2.
 
 =====  =====  ===========================================================================================
 run    UTC    clone
@@ -349,8 +275,7 @@ w0     00:05  0.6/0.3 um NMOS (stack/B1) and 1.11 um PMOS, the widths that the g
 w1     00:11  0.8/0.4 um NMOS and 1.11 um PMOS, with ``share_output`` and ``strips = "channel"``
 w2     00:22  0.7/0.35 um NMOS and 1.13 um PMOS, as w1 otherwise
 w3     00:33  the widths of w2 in the kit cell's order (``order = ["B1", "A1", "A2"]``, B1's PMOS at Y)
-w4     01:08  w2 with its strips at the rails, the cell as built (extracted netlist only, since its CDL is
-              that of w2)
+w4     01:08  w2 with its strips at the rails
 =====  =====  ===========================================================================================
 
 =====  ==========  =====  =========  ============  ============  ============  ============
@@ -397,8 +322,11 @@ here.
 At 0.7/0.35 um NMOS and 1.13 um PMOS (``wn_ref`` 0.35, ``wp_ref`` 0.565, gate order A2 A1 B1, strips at the
 rails) AOI21 is 1.5 % faster than ``sg13g2_a21oi_1`` and draws 1.6 % less peak current at tt, and 1.5 % and
 1.5 % at ss, on the extracted netlists of w4 (0.6 % and 1.2 %, and 0.6 % and 0.8 %, on the schematic of w2).
-Its peak and its worst delay come from the same rising arc, as in NOR3.
-=======
+Its peak and its worst delay come from the same rising arc, as in NOR3. The bench of
+``signoff run signoff/laneslice.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,rebuilt`` at
+01:30 UTC, on the cell with every view built, gave the figures of w4 to the last printed digit, and its stretch row
+``AOI21_vs_kit`` printed ``AOI21_win`` = 1 at tt and ss.
+
 INV_X4
 ------
 
@@ -514,3 +442,75 @@ At 0.855/1.49 um fingers (``wn_ref`` 0.64, ``wp_ref`` 1.118) INV_X4 is 1.5 % fas
 of v8 to the last printed digit. On the schematic it is 3.6 % slower at both corners. The win is thin, like AOI22's
 and NOR3's, and at ss it ends between 93.6 and 187.2 fF. INV_X4 is drawn in 5 sites (12.096 um2, 1.11 times the kit
 cell's area).
+
+BUF_X2
+------
+
+BUF_X2 must stay within 1.4 times the area of ``sg13g2_buf_2`` (9.072 um2), which allows 5 sites. The kit cell's
+first stage is 0.64/1.0 um (NMOS/PMOS) and its output inverter 1.48/2.24 um. Our two stages share the rail columns
+(the design note "Gate planner"), so one NMOS and one PMOS strip hold both, and the first stage has reference widths
+of its own (``wn_ref`` and ``wp_ref`` as lists, the drive of 2 on the output inverter alone).
+
+The bench meters the VDD port of each cell with its own 0 V source, and both stages of our cell and of the kit
+cell draw through that one port, so the peak current is that of the whole cell. Ours adds VNW, as for every cell.
+The input is a voltage ramp, so the first stage's input capacitance costs no delay in the bench. That is why we
+widen the first stage: it sharpens the edge at X_n, which lets a narrower output inverter keep the delay, and
+the output inverter's PMOS sets the peak, which is drawn on the rising output.
+
+Every run below is ``signoff sim signoff/laneslice.toml kit_compare --corner tt,ss -j 2`` on the extracted
+netlists and then the same with ``--schematic``, pinned to two cores, on 2026-12-21, in the working tree with
+BUF_X2's plan, CDL, layout and extracted netlist built but without its Liberty. The times are the starts of the
+extracted and the schematic run. The kit cell's figures did not change between runs.
+
+=====  ============  ==========================================================================================
+run    UTC           BUF_X2 (first stage; output inverter, NMOS/PMOS)
+=====  ============  ==========================================================================================
+b0     00:09, 00:14  the kit's widths, 0.64/1.0 um; 1.48/2.24 um in two fingers, 5 sites. Only the schematic
+                     run's figures were kept; the extracted run won at tt and missed at ss.
+b1     00:21, 00:27  1.2/1.8 um; 1.48/2.0 um in two fingers, 5 sites
+b2     00:31, 00:36  1.2/1.8 um; 1.2/1.7 um in one finger, 5 sites
+b3     00:43, 00:50  1.2/1.8 um; 1.0/1.6 um in one finger, 5 sites
+b4     00:53, 00:57  the kit's widths again, for the extracted figures that b0 did not keep
+b5     01:01         b3's widths in 4 sites, extracted only, since the schematic is b3's
+=====  ============  ==========================================================================================
+
+=====  ===========  =========  ============  ============  ============  ============
+run    widths       netlist    delay tt      peak tt       delay ss      peak ss
+=====  ===========  =========  ============  ============  ============  ============
+kit    kit's        schematic  119.2         397.3         166.9         228.1
+kit                 extracted  122.0         392.6         172.9         224.6
+b4     kit's        schematic  124.2         389.7         174.9         223.1
+b4                  extracted  119.9         392.2         169.6         224.7
+b1     1.48/2.0     schematic  107.9         375.4         152.5         219.6
+b1                  extracted  102.5         373.7         145.5         221.8
+b2     1.2/1.7      schematic  111.4         321.3         159.6         187.9
+b2                  extracted  107.9         317.2         155.6         187.2
+b3     1.0/1.6      schematic  111.8         303.6         161.2         178.5
+b3                  extracted  109.0         300.1         157.7         177.7
+b5     1.0/1.6      extracted  106.8         299.4         154.8         178.4
+=====  ===========  =========  ============  ============  ============  ============
+
+Delay is the worst arc in ps and peak the greatest current in uA. The widths column gives the output inverter, and
+the first stage is 1.2/1.8 um from b1 on. b0's schematic figures equal b4's to the last printed digit.
+
+At the kit's widths (b4) our cell is 2.1 ps faster than the kit cell at tt on the extracted netlists, with its
+peak 0.4 uA lower, but at ss its peak is 0.1 uA higher, so it does not win there. On the schematic it is 5 ps
+slower than the kit cell's schematic at tt. The worst arc is X falling at both corners, which waits for X_n to
+rise through the first stage's 1.0 um PMOS. b1 widens the first stage to 1.2/1.8 um and narrows the output
+PMOS to 2.0 um. Both arcs then get faster by 14 to 29 ps, while the peak drops by only 4.7 % at tt and 1.3 % at
+ss, so there is delay to trade. b2 takes the output inverter to 1.2/1.7 um, one finger, and the peak falls by
+another 15 % at both corners. In b3 the output
+NMOS goes down to 1.0 um, which takes gate capacitance off X_n, and the PMOS to 1.6 um. The two arcs are then
+within 1.6 ps of each other at tt and 1 ps at ss, and the schematic's margin at ss is 5.7 ps (3.4 %), so a further
+step would narrow both devices of the output inverter together and was not taken.
+
+With one finger in the output inverter, the strips hold two gates, X_n | A | VSS | X_n | X, and the gate assembly
+wires them in 4 sites as well. b5 draws b3's widths in 4 sites, whose shorter wires make both arcs 2.2 to 3.2 ps
+faster at a peak within 0.7 uA of b3's, and the table keeps that width. BUF_X2 at 1.2/1.8 um and 1.0/1.6 um
+(``wn_ref`` [1.2, 0.5], ``wp_ref`` [1.8, 0.8], 4 sites, 9.6768 um2, 1.07 times the kit cell's area) is 12.4 %
+faster than ``sg13g2_buf_2`` and draws 23.7 % less peak current at tt, and 10.5 % and 20.6 % at ss, on the
+extracted netlists (6.2 % and 23.6 %, and 3.4 % and 21.8 %, on the schematic of b3). The price is its input
+capacitance, which the bench does not count: A is 4.96 fF in our Liberty at tt against the kit's 2.62 fF (4.77 and
+2.45 fF at ss), 1.9 times as much, so the gate that drives BUF_X2 is slowed and draws more current itself. A cell
+that must keep the kit's input load would take a narrower first stage and a wider output inverter than ours, and
+lose part of the peak current saved here.
