@@ -252,8 +252,19 @@ and the part is listed in ``signoff/pending``.
      - high
      - The AOI21 pin-swap fault cannot be built as the fault table said, since signoff reads the committed CDL,
        which only ``make views`` writes.
-     - The fault's build makes the GDS and the CDL and puts the copy's CDL in place of the committed one.
-     - Not built yet. ``faults`` in ``signoff run`` will carry it (``plan:fault:aoi21_pins_swapped``).
+     - The patch ``tests/faults/aoi21_pins_swapped.patch`` swaps A1 and B1 in the planner's gate binding for AOI21
+       alone. The fault's build runs ``make gds cdl`` and copies the copy's built CDL over ``cells/AOI21.cdl``, and
+       never characterises, so lvs on AOI21 passes and logic on AOI21 fails. AOI21's strips stay at the rails,
+       because with them against the channel the gate assembly could not wire the swapped copy in 5 sites and the
+       build stopped, which is no catch.
+     - ``faults`` in every ``signoff run``: the fault ``aoi21_pins_swapped`` in ``signoff/laneslice.in.toml``. Its
+       first run (``signoff run signoff/laneslice.toml --only faults`` on 2026-12-21 at 01:02 UTC) stopped in the
+       build on the swapped copy with the strips against the channel. The run at 01:24 UTC, with the strips at the
+       rails, was caught by ``logic:AOI21`` (8 of 26 steps differ at tt and ss, against both the Liberty and the
+       Verilog view), read in ``report.json``. The faults check runs only logic in the copy, so
+       ``signoff run --only lvs,logic`` was run once at 01:30 UTC on a copy patched and built the same way, where
+       ``lvs:AOI21`` passed and ``logic:AOI21`` failed. ``tests/test_faults.py`` applies the patch to a copy of the planner and checks that AOI21's plan
+       computes !(B1 & A2 | A1) while AOI22 and OAI21 plan as before.
    * - R25
      - medium
      - BUF_X2 runs into code built for one stage (one set of reference widths for every stage, stages in separate

@@ -263,8 +263,9 @@ the gate assembly finds no wiring for it, so the study kept every device unfolde
 and 1.12 um PMOS throughout, with B1's PMOS next to Y and the PMOS of A1 and A2 at VDD. Our NMOS stack of A1 and
 A2 is twice ``wn_ref`` and B1's NMOS is ``wn_ref`` alone, while all three PMOS are twice ``wp_ref``.
 
-The runs are the same commands as above, in the clone of AOI21 on 2026-12-21, with the plan, CDL and layout of
-AOI21 built but not its Liberty. Run w0 was made on the extracted netlists only.
+The runs are the same commands as above, in the clone of AOI21 on 2026-12-21. Runs w0 to w3 had the plan, CDL
+and layout of AOI21 built but not its Liberty, and w4 followed the first ``make views`` (of w2). w0 and w4 were
+run on the extracted netlists only, w4 because its CDL is that of w2.
 
 =====  =====  ===========================================================================================
 run    UTC    clone
@@ -274,8 +275,7 @@ w0     00:05  0.6/0.3 um NMOS (stack/B1) and 1.11 um PMOS, the widths that the g
 w1     00:11  0.8/0.4 um NMOS and 1.11 um PMOS, with ``share_output`` and ``strips = "channel"``
 w2     00:22  0.7/0.35 um NMOS and 1.13 um PMOS, as w1 otherwise
 w3     00:33  the widths of w2 in the kit cell's order (``order = ["B1", "A1", "A2"]``, B1's PMOS at Y)
-w4     01:08  w2 with its strips at the rails, the cell as built (extracted netlist only, since its CDL is
-              that of w2)
+w4     01:08  w2 with its strips at the rails
 =====  =====  ===========================================================================================
 
 =====  ==========  =====  =========  ============  ============  ============  ============
@@ -322,4 +322,7 @@ here.
 At 0.7/0.35 um NMOS and 1.13 um PMOS (``wn_ref`` 0.35, ``wp_ref`` 0.565, gate order A2 A1 B1, strips at the
 rails) AOI21 is 1.5 % faster than ``sg13g2_a21oi_1`` and draws 1.6 % less peak current at tt, and 1.5 % and
 1.5 % at ss, on the extracted netlists of w4 (0.6 % and 1.2 %, and 0.6 % and 0.8 %, on the schematic of w2).
-Its peak and its worst delay come from the same rising arc, as in NOR3.
+Its peak and its worst delay come from the same rising arc, as in NOR3. The bench of
+``signoff run signoff/laneslice.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,rebuilt`` at
+01:30 UTC, on the cell with every view built, gave the figures of w4 to the last printed digit, and its stretch row
+``AOI21_vs_kit`` printed ``AOI21_win`` = 1 at tt and ss.

@@ -22,11 +22,12 @@ analog block shares.
 | OAI21 | Y = !((A1 \| A2) & B1) | 5 | 12.096 | sg13g2_o21ai_1 | 9.072 | 1.33 |
 | NAND3 | Y = !(A & B & C) | 5 | 12.096 | sg13g2_nand3_1 | 9.072 | 1.33 |
 | NOR3 | Y = !(A \| B \| C) | 5 | 12.096 | sg13g2_nor3_1 | 9.072 | 1.33 |
+| AOI21 | Y = !(A1 & A2 \| B1) | 5 | 12.096 | sg13g2_a21oi_1 | 9.072 | 1.33 |
 | TAP | ties VNW and VSUB, no logic | 2 | 4.8384 | none | | |
 | FILL | rails and wells across a gap, no device | 1 | 2.4192 | sg13g2_fill_1 | 1.8144 | 1.33 |
 
 Our areas are the figures `CELL.area_um2` of `signoff run signoff/laneslice.toml` on 2026-12-19 (NAND3 and NOR3
-on 2026-12-20), and the kit's
+on 2026-12-20, AOI21 on 2026-12-21), and the kit's
 are the `area` of its typical Liberty (`sg13g2_stdcell_typ_1p20V_25C.lib`). Every cell has its layout, CDL, LEF,
 Liberty at tt and ss, and Verilog; the Liberty and Verilog of TAP and FILL hold no signal pin, and TAP's bench
 `tap_isolation` stands in for logic and arcs. The second wave of cells is listed in `signoff/pending` until it is built.
