@@ -3,34 +3,43 @@ The comparator block
 
 The comparator (``eq = en & (a == b)`` on two 8-bit words) is the block in which the library's rows, taps, body
 nets and power grid are placed and routed. ``rtl/comparator.v`` is the reference, and
-``flow/comparator/comparator_cells.v`` builds it from every logic cell of the library, because signoff's
-``routed`` check requires the block to use every row cell. An AOI22 with both inputs and their complements is
-each bit's XNOR. A NAND4 over bits 0 to 3 and a NAND3 over bits 4 to 6 go low when those bits match, an INV_X1
-does the same for bit 7, and a NOR3 of the three is the byte match. An OAI21 with A1 and A2 tied is the NAND2 with
-``en``, and an INV_X1 gives ``eq``. ``make proof`` shows with Yosys that the netlist equals the RTL. ``make block`` runs
-OpenROAD-flow-scripts on the netlist in ``build/block``, with the platform that ``make platform`` assembles in
-``build/platform/laneslice`` from our LEF, Liberty and GDS and the kit's technology files.
+``flow/comparator/comparator_cells.v`` builds it from every logic cell of the library, because signoff's ``routed``
+check requires the block to use every row cell. An AOI22 with both inputs and their complements is the XNOR of each
+of bits 0 to 6. Bit 7 is compared by an XOR, an AOI21 whose product is ``a[7] & b[7]`` and whose third input is the
+NOR of the two bits, from a NOR3 whose spare input the TIE cell holds low. A NAND4 over bits 0 to 3 and a NAND3
+over bits 4 to 6 go high when those bits differ, and a NOR3 of the two and bit 7's XOR is the byte match. ``en`` is
+buffered by a BUF_X2, an OAI21 with one of its OR inputs held low by TIE is the NAND2 of the match and the enable,
+and an INV_X4 drives ``eq``. TIE's L_HI output is left open. ``make proof`` shows with Yosys that the netlist
+equals the RTL. ``make block`` runs OpenROAD-flow-scripts on the netlist in ``build/block``, with the platform that
+``make platform`` assembles in ``build/platform/laneslice`` from our LEF, Liberty and GDS and the kit's technology
+files.
+
 
 =======  =====  ===================================================
 cell     count  use
 =======  =====  ===================================================
-INV_X1   18     input complements, bit 7's mismatch and the output
-AOI22    8      bit XNORs
-NAND4    1      match of bits 0 to 3
-NAND3    1      match of bits 4 to 6
-NOR3     1      byte match
-OAI21    1      enable
+INV_X1   14     input complements of bits 0 to 6
+AOI22    7      XNORs of bits 0 to 6
+AOI21    1      XOR of bit 7
+NOR3     2      NOR of bit 7 and the byte match
+NAND4    1      mismatch of bits 0 to 3
+NAND3    1      mismatch of bits 4 to 6
+BUF_X2   1      the enable
+OAI21    1      NAND2 of the match and the enable
+INV_X4   1      the output ``eq``
+TIE      1      constant 0 on the spare inputs of NOR3 and OAI21
 TAP      8      two columns of four slices
-FILL     165    every gap, before routing
+FILL     160    every gap, before routing
 =======  =====  ===================================================
 
 Floorplan and rows
 ------------------
 
-The die is 46.08 um by 30.24 um and the core 36.48 um by 20.16 um (4.80 um to 41.28 um, 5.04 um to 25.20 um),
-so it holds four rows of 76 sites of ``laneslice_site``, alternately flipped so that neighbouring rows share a
-rail. The core area is 735.4 um². The 30 logic cells take 297.6 um², the TAP slices 38.7 um², and OpenROAD
-reports 336 um² and 46 % utilisation for the two together. Global placement runs at a density of 0.60 with
+The die is 46.08 um by 30.24 um and the core 36.48 um by 20.16 um (4.80 um to 41.28 um, 5.04 um to 25.20 um), so it
+holds four rows of 76 sites of ``laneslice_site``, alternately flipped so that neighbouring rows share a rail. The
+core area is 735.4 um². The 30 cells of the netlist take 309.7 um², the TAP slices 38.7 um², and OpenROAD reports
+348 um² and 47 % utilisation for the two together (``make block`` on 2026-12-21, with every cell of the table), so
+the die of four rows still holds the netlist with room to route. Global placement runs at a density of 0.60 with
 timing- and routability-driven placement off, and ``OR_SEED`` is 1.
 
 The structural netlist is the design, so ``dont_touch.tcl`` marks every instance and every signal net
@@ -104,12 +113,12 @@ pins are joined to VNW and VSUB in the database and never to VDD or VSS (see the
 Runs
 ----
 
-The floorplan figures, the instance counts and the picture come from the ``make block`` of 2026-12-20 whose flow
-started at 20:29 UTC and took 48 s on 2 cores, the first with NAND3 and NOR3 in the structural netlist (the Yosys
-proof of ``make proof`` passed on it). Its detailed router ended with no violation. signoff's ``routed`` check on
-it passed in the ``signoff run signoff/laneslice.toml`` that followed at 20:30 UTC: ``lvs`` found the circuits to
-match uniquely (netgen counts 147 device instances in each), ``drc`` found no violation, and the block uses every
-row cell.
+The floorplan figures, the instance counts and the picture come from the ``make block`` of 2026-12-21 whose flow
+started at 01:36 UTC and took 61 s on 2 cores, the first with every cell of the table in the structural netlist
+(the Yosys proof of ``make proof`` passed on it). Its detailed router ended with no violation. signoff's ``routed``
+check on it passed in the ``signoff run signoff/laneslice.toml`` that followed at 01:49 UTC: ``lvs`` found the
+circuits to match uniquely (netgen counts 154 devices in each), ``drc`` found no violation, and the block uses every
+row cell. The run of 2026-12-20 at 20:29 UTC, the first with NAND3 and NOR3, had matched 147 devices.
 
 The stripe positions come from the ``make block`` of the change to ``stripe.pitch``, on 2026-12-20, whose flow
 started at 03:21 UTC and took 63 s on 2 cores, on the former netlist of 29 logic cells (17 INV_X1, 9 AOI22,
