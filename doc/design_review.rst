@@ -247,10 +247,13 @@ and the part is listed in ``signoff/pending``.
      - ``signoff run signoff/laneslice.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,rebuilt``
        on 2026-12-21: drc, lvs, pex, lef, original, logic (both outputs at tt and ss, Liberty and Verilog),
        liberty and rebuilt pass for TIE. arcs passes and notes that TIE has no arc, so it compares no leakage of
-       TIE. abutment fails on a pSD corner where TIE and NAND4 meet two TAPs across a shared VDD rail, because TAP
-       has no pSD at its rails while every logic cell's pSD band reaches its top corners, as TIE's does (a listed
-       miss in ``signoff/pending``). routed and faults
-       were not run. ``tests/test_tie.py`` covers the entry's refusals, the netlist reader's (a width just below
+       TIE. abutment failed on a pSD corner where TIE and NAND4 met two TAPs across a shared VDD rail, because TAP
+       had no pSD at its rails while every logic cell's pSD band reaches its top corners. TAP now carries a pSD
+       band along its VDD edge above the ntap (``tap.psd_bottom`` in the template, checked against pSD.d and
+       pSD.a, and ``test_tap_psd_runs_along_its_vdd_edge`` in ``tests/test_tap.py``), and the full
+       ``signoff run signoff/laneslice.toml`` of 2026-12-21 at 01:49 UTC passed abutment, routed (the comparator
+       with TIE's L_LO on two spare inputs) and every other check but faults, whose two older patches no longer
+       applied to the changed planner and gate assembly and were made again. ``tests/test_tie.py`` covers the entry's refusals, the netlist reader's (a width just below
        Act.a, off the grid, a gate on a supply, strips that do not line up), the plan, CDL, Liberty and Verilog,
        the leakage of the extracted cell at tt and ss against the bench's supply current at rest (refused past a
        factor of 1.35, in either order), the output resistance against a second simulation of the output devices
@@ -304,7 +307,9 @@ and the part is listed in ``signoff/pending``.
        drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,rebuilt`` on 2026-12-21 passed every check but
        ``abutment``, with ``BUF_X2_vs_kit`` met at tt and ss. ``abutment`` failed pSD.a and pSD.b at a corner where
        two TAPs stand diagonally between NOR3 and OAI21 in abutting rows, a placement that BUF_X2's width brings
-       into the check's sample; the same check with BUF_X2 left out of the configuration passed.
+       into the check's sample. It is the TAP's missing pSD at its VDD edge that R22's row describes, mended there,
+       and the full ``signoff run`` of 01:49 UTC passed abutment with BUF_X2 and the comparator's ``routed`` with
+       BUF_X2 buffering ``en``.
    * - R26
      - medium
      - Making the build add a cell in one place by a rule that copies the CDL into ``cells/`` or writes

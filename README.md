@@ -34,7 +34,7 @@ on 2026-12-20, AOI21, INV_X4, BUF_X2 and TIE on 2026-12-21), and the kit's are t
 (`sg13g2_stdcell_typ_1p20V_25C.lib`), for TIE the sum of its two tie cells. Every cell has its layout, CDL, LEF,
 Liberty at tt and ss, and Verilog; the Liberty and Verilog of TAP and FILL hold no signal pin, and TAP's bench
 `tap_isolation` stands in for logic and arcs. TIE's outputs are constants with no timing arc, and its Liberty
-gives their functions and its leakage. The second wave of cells is listed in `signoff/pending` until it is built.
+gives their functions and its leakage. The cells of the next release are listed in `signoff/pending` until they are built.
 
 Every reader of the cell table `laneslice/cells.toml` (the planner, the characteriser, `klayout/assemble.py` and
 the Makefile) goes through `laneslice/table.py`. A cell with an empty function and a LEF class has a fixed
