@@ -586,12 +586,16 @@ def estimate_state(cell, state, edge, model, units, cload, vdd, miller=MILLER):
         raise ElmoreError(f"{cell.name}: at {named} the conducting devices join VDD to VSS")
     if output not in joined:
         raise ElmoreError(f"{cell.name}: at {named} no conducting path joins {output} to {rail}, so {output} cannot {edge}")
-    nodes = joined - {rail}
+    return path_delay(cell, branches, rail, joined - {rail}, output, edge, levels, model, cload, vdd, miller)
+
+
+def path_delay(cell, branches, rail, nodes, output, edge, levels, model, load, vdd, miller):
+    """(ps, nodes) of the conducting branches that join output to rail, with load farads added on output."""
     # As in the lecture, every net on the path moves from the rail that Y leaves to vdd/2 with the gates at their
     # final levels. An inner net that already sits at the far rail is counted too, which errs on the slow side.
     swing = (vdd, vdd / 2) if edge == "fall" else (0.0, vdd / 2)
     capacitance = node_capacitances(cell.netlist, nodes, model, swing, levels, miller)
-    capacitance[output] += cload
+    capacitance[output] += load
     tau, shared = elmore(branches, rail, output, capacitance)
     found = sorted((Node(net, capacitance[net], shared[net]) for net in nodes), key=lambda node: (node.ohms, node.net))
     return ELMORE * tau * 1e12, tuple(found)
@@ -643,13 +647,7 @@ def estimate_stage(cell, index, levels, edge, model, units, load, vdd, miller=MI
     joined = reach(branches, rail)
     if other in joined or output not in joined:
         raise ElmoreError(f"{cell.name}: the stage of {output} has no conducting path from {output} to {rail} alone")
-    nodes = joined - {rail}
-    swing = (vdd, vdd / 2) if edge == "fall" else (0.0, vdd / 2)
-    capacitance = node_capacitances(cell.netlist, nodes, model, swing, levels, miller)
-    capacitance[output] += load
-    tau, shared = elmore(branches, rail, output, capacitance)
-    found = sorted((Node(net, capacitance[net], shared[net]) for net in nodes), key=lambda node: (node.ohms, node.net))
-    return ELMORE * tau * 1e12, tuple(found)
+    return path_delay(cell, branches, rail, joined - {rail}, output, edge, levels, model, load, vdd, miller)
 
 
 def estimate_stages(cell, pin, state, edge, model, units, cload, vdd, miller=MILLER):
