@@ -70,6 +70,7 @@ def test_function_cell_is_drawn(placed):
     ("function", "Y = !(A &", ["parameter function", "position 9"]),
     ("cell", "NOPE", ["parameter cell", "NOPE"]),
     ("cell", "FILL", ["parameter cell = 'FILL' has a fixed netlist"]),
+    ("cell", "TIE", ["parameter cell = 'TIE' is drawn from its committed netlist by klayout/assemble.py"]),
     ("wn_ref", "0.7412u", ["parameter wn_ref", "0.005 um grid"]),
 ])
 def test_garbled_gate_parameter(tmp_path, param, value, words):

@@ -293,6 +293,9 @@ def _gate(values, euler, networks, planner, cell_table, table, limits):
         raise LayoutError("parameter cell is empty and so is parameter function; give one of them")
     elif cell not in table:
         raise LayoutError(f"parameter cell = {cell!r} is not in the cell table")
+    elif cell_table.constant(table[cell]):
+        raise LayoutError(f"parameter cell = {cell!r} is drawn from its committed netlist by klayout/assemble.py, and "
+                          "has no gate plan")
     elif cell_table.fixed(table[cell]):
         raise LayoutError(f"parameter cell = {cell!r} has a fixed netlist and no gate plan; place its own PCell")
     else:
