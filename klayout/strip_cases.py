@@ -144,10 +144,12 @@ def build(name, values, bare, plan, wires, folder):
     tap = laneslice_pcells.place(layout, "tap", {"width": str(template["tap.sites"])})
     cell.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans()))
 
-    # The pmos strip's own NWell overlaps the TAP's, which ties it to VNW. The nmos strip keeps NW.d from that NWell.
-    well_edge = snap(template["tap.sites"] * template["cell.site_width"] + template["nwell.overhang"])
+    # The pmos strip's own NWell overlaps the TAP's, which ties it to VNW, and its pSD keeps pSD.b from the pSD band
+    # along the TAP's VDD edge. The nmos strip keeps NW.d from that NWell.
+    tap_width = template["tap.sites"] * template["cell.site_width"]
+    well_edge = snap(tap_width + template["nwell.overhang"])
     if plan["kind"] == "pmos":
-        dx, dy = well_edge, template["pmos.activ_bottom"]
+        dx, dy = max(well_edge, snap(tap_width + rules["pSD.b"] + rules["pSD.c"])), template["pmos.activ_bottom"]
     else:
         dx, dy = snap(well_edge + rules["NW.d"]), template["nmos.activ_bottom"]
     strip = laneslice_pcells.place(layout, "mos_strip", values)

@@ -67,4 +67,4 @@ Each figure is the DC resistance of an output to its rail, from ngspice on our e
 benches/tie_resistance.sp, 10 uA drawn out of L_HI and into L_LO). The kit gives no such figure. signoff does not
 simulate it again.
 
-Made by python -m laneslice.tie_datasheet (the TIE part of make datasheets, run alone) on 2026-12-21.
+Made by make datasheets on 2026-12-21.
