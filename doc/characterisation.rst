@@ -32,19 +32,24 @@ solver         gear, reltol 1e-4, longest step 1/200 of the window
 Runs and measurements
 ---------------------
 
-Each run turns one input over and back with the other inputs in one side
-state, so a single transient gives the rising and the falling output edge at
-one grid point. A window of the ramp plus 1 ns plus 30 ns/pF of load follows
-each input edge, and the output must be within 1 % of its rail at the end of
-the window. A run whose output has not crossed a threshold or settled by then
-runs again in a session of its own with the settling time (1 ns plus 30 ns/pF)
-doubled, and then quadrupled, with a longest step no longer than in the usual
-window. The PMOS three-stack of NOR3 needs this at ss, where 105 of its runs
-at loads of 52 fF and more settle only in the doubled window. Every other cell
-settles in the usual one, so its tables come from a single session. A run
+Each run turns one input over once, with the other inputs in one side state,
+and starts from the DC operating point of the input state before the edge, as
+if the input had been held there; a grid point of an arc takes two runs, one
+for each output edge. The held input is the usual case in a block and the
+slowest one: the inner nodes of a stack (NOR3's pull-up nodes between C, B and
+A, AOI22's node between its input pairs) sit where leakage has taken them, and
+a rising output must charge them before it moves. A window of the ramp plus
+1 ns plus 30 ns/pF of load follows the input edge, and the output must be
+within 1 % of its rail at the end of the window. A run whose output has not
+crossed a threshold or settled by then runs again in a session of its own with
+the settling time (1 ns plus 30 ns/pF) doubled, and then quadrupled, with a
+longest step no longer than in the usual window. The PMOS three-stack of NOR3
+needs this at ss, where 121 of its runs, rising outputs at loads of 52 fF and
+more, settle only in the doubled window. Every other cell settles in the usual
+one, so its tables come from a single session. A run
 that does not converge, or an output that has not settled in the quadrupled
-window, stops the build with the cell, arc, side state, input transition and
-load.
+window, stops the build with the cell, arc, side state, input edge, input
+transition and load.
 
 * Delay runs from the input's 50 % point to the output's last 50 % crossing in
   the window, and the transition between the last 20 % and 80 % crossings.
@@ -144,11 +149,8 @@ printed digits.
 Run time
 --------
 
-Characterising the four logic cells at both corners, both rounds, took 217.5 s
-of wall time and 396 s of ngspice CPU time on the two cores of a fresh clone's
-``.ci/run`` on 2026-12-19 (3,780 transients and operating points, 0.10 s of
-CPU each). Before the solver settings above, INV_X1 alone took 12.0 s of CPU
-time. The nine logic cells of the first twelve have about 35 arc and side state
-pairs, against 22 in the four cells, so about 6,000 runs over two corners, or
-about 10.5 CPU-minutes and 5.5 minutes on two cores at the same cost per run.
-This is a projection, not a measurement.
+Characterising the nine logic cells at both corners, both rounds, took 550.5 s
+of wall time and 780.0 s of ngspice CPU time on two cores (``taskset -c 0,1``,
+``make char`` in a working copy on 2026-12-21): 11,979 transients and
+operating points, 0.065 s of CPU each. Of them, 112 runs of NOR3 at ss ran
+again in the doubled window in the first round and 9 in the second.

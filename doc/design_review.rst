@@ -4,7 +4,7 @@ Review findings
 The design review of the plan found ten faults (R1 to R10). A second review added the case of the body supply
 order (B1), and a review of the gate and block work added R11 to R16. A third review, of what had landed up to the
 block, found R17 and fifteen faults of the project's own (T1 to T15). R18 to R20 of the plan's review came with the
-kit comparison, R21 with the activity study, and R22 to R26 with the review of the second wave. Each row gives the failing case in short, the fix that the project carries, and
+kit comparison, R21 with the activity study, and R22 to R26 with the review of the second wave. T16 came from a probe of the Liberty at light load. Each row gives the failing case in short, the fix that the project carries, and
 the test or run that covers it. Where the part is not built yet, the row names the part that will carry the test,
 and the part is listed in ``signoff/pending``.
 
@@ -459,3 +459,8 @@ and the part is listed in ``signoff/pending``.
        TAP, judged by ``drc`` and ``lvs`` in ``signoff run signoff/cases.toml`` in every ``make check``. With the
        growth switched off, ``drc`` failed Gat.e on two bare-gate cases and M1.d on eight others; with the well off,
        ``lvs`` failed all seven PMOS cases.
+   * - T16
+     - high
+     - Rising tables at 1 fF were up to 8 % fast after a held input (NOR3 C to Y, tt: 110.1 against 118.8 ps).
+     - Each output edge starts from the operating point of its held input state.
+     - ``tests/test_held_input.py``

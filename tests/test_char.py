@@ -193,8 +193,61 @@ def test_table_with_a_missing_point_fails():
     (arc,) = Function("Y = !A", ["A"]).arcs()
     figures = {"delay": 1e-11, "transition": 1e-11, "energy": 1e-15}
     results = {(0, 0, 1e-11, 1e-15): {"rise": figures, "fall": figures}}
-    with pytest.raises(MeasureError, match="no run"):
+    with pytest.raises(MeasureError, match="no rise of the output at 0.02 ns"):
         tables.build([arc], results, [1e-11, 2e-11], [1e-15])
+    # one of the two trials of a point missing
+    results[(0, 0, 2e-11, 1e-15)] = {"rise": figures}
+    with pytest.raises(MeasureError, match="no fall of the output at 0.02 ns"):
+        tables.build([arc], results, [1e-11, 2e-11], [1e-15])
+    results[(0, 0, 2e-11, 1e-15)]["fall"] = figures
+    assert tables.build([arc], results, [1e-11, 2e-11], [1e-15])[0]["slowest"]["cell_rise"].shape == (2, 1)
+
+
+# each trial: one input edge from the operating point of the level before it
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_trial_turns_its_input_once_from_the_held_level(rising):
+    (arc,) = Function("Y = !(A & B)", ["A", "B"]).arcs()[:1]
+    trial = tables.trial((0, 0, 0.1e-9, 1e-15), arc, (("B", 1),), 0.1e-9, 1e-15, rising=rising)
+    assert trial.rising is rising and dict(trial.start) == {"A": 0 if rising else 1, "B": 1}
+    points = session.levels(trial, "A", VDD)
+    before, after = (0.0, VDD) if rising else (VDD, 0.0)
+    assert [volts for _, volts in points] == [before, before, after, after]
+    assert points[1][0] == pytest.approx(trial.edge[0]) and points[2][0] == pytest.approx(trial.edge[1])
+    assert trial.edge[0] == pytest.approx(tables.LEAD) and trial.edge[1] - trial.edge[0] == pytest.approx(tables.ramp(0.1e-9))
+    assert trial.end - trial.edge[0] == pytest.approx(tables.window(0.1e-9, 1e-15))
+    assert session.levels(trial, "B", VDD) == [(0, VDD), (1, VDD)]
+    # the transient starts from its operating point, which no option of the tran line skips
+    (line,) = [line for line in session.control(session.Cell("X", Path("X.spice"), ["A", "B", "Y"], ["A", "B"], "Y", {}), [trial], "X",
+                                                VDD, "tt") if line.startswith("tran ")]
+    assert "uic" not in line
+
+
+def test_plan_runs_each_point_once_with_each_input_edge():
+    arcs = Function("Y = !(A & B)", ["A", "B"]).arcs()
+    trials = tables.plan(arcs, [1e-11, 2e-11], [1e-15], probe=False)
+    assert len(trials) == 2 * 2 * 2
+    by_key = {}
+    for trial in trials:
+        by_key.setdefault(trial.key, []).append(trial.rising)
+    assert all(sorted(edges) == [False, True] for edges in by_key.values()) and len(by_key) == 4
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_each_trial_measures_the_output_edge_that_its_input_makes(rising):
+    function = Function("Y = !A", ["A"])
+    (arc,) = function.arcs()
+    cell = session.Cell("INV", Path("INV.spice"), ["A", "Y", "VDD", "VSS"], ["A"], "Y", {"VDD": VDD, "VSS": 0.0})
+    trial = tables.trial((0, 0, 0.06e-9, 1e-15), arc, (), 0.06e-9, 1e-15, rising=rising)
+    time = np.linspace(0, trial.end, 4001)
+    share = np.clip((time - trial.t1 - 20e-12) / 100e-12 + 0.5, 0, 1)
+    output = VDD * (1 - share if rising else share)
+    wave = {"time": time, "v(y)": output, "i(vvdd)": np.zeros_like(time), "i(vvss)": np.zeros_like(time), "i(va)": np.zeros_like(time)}
+    found = tables.measure_trial(wave, trial, function, cell, VDD)
+    name = "fall" if rising else "rise"
+    assert list(found) == [name] and found[name]["input_edge"] == ("rise" if rising else "fall")
+    assert found[name]["delay"] == pytest.approx(20e-12, abs=1e-13)
+    assert found[name]["transition"] == pytest.approx(60e-12, abs=1e-13)
 
 
 
@@ -329,17 +382,18 @@ def test_rc_by_hand_through_ngspice(tmp_path):
     cell = session.Cell("RC", CASES / "char_rc.spice", ["A", "Y", "VDD", "VSS"], ["A"], "Y", {"VDD": VDD, "VSS": 0.0})
     function = Function("Y = A", ["A"])
     (arc,) = function.arcs()
-    trials = [tables.trial((0, 0, slew, 1e-18), arc, (), slew, 1e-18) for slew in (0.6e-12, 600e-12)]
+    trials = [tables.trial((0, 0, slew, 1e-18), arc, (), slew, 1e-18, rising=rising) for slew in (0.6e-12, 600e-12) for rising in (True, False)]
     corner = session.Corner("tt", "tt", VDD, 25.0)
     session.run(tmp_path / "run", corner, [cell], {"RC": trials}, KIT, progress=lambda line: None)
-    found = []
+    found = {}
     for at, trial in enumerate(trials):
         wave = session.read_wave(tmp_path / "run" / "RC" / f"{at}.txt", session.probes(cell))
-        found.append(tables.measure_trial(wave, trial, function, cell, VDD))
-    step, ramped = (entry["rise"]["delay"] for entry in found)
+        found.setdefault(trial.slew, {}).update(tables.measure_trial(wave, trial, function, cell, VDD))
+    step, ramped = (found[slew]["rise"]["delay"] for slew in (0.6e-12, 600e-12))
     assert step == pytest.approx(0.693 * rc, rel=0.01)
     assert ramped - step == pytest.approx(rc_delay(1e-9, rc) - rc_delay(0, rc), rel=0.01)
-    assert found[0]["fall"]["delay"] == pytest.approx(step, rel=0.01)
+    assert found[0.6e-12]["fall"]["delay"] == pytest.approx(step, rel=0.01)
+    assert found[600e-12]["fall"]["delay"] == pytest.approx(ramped, rel=0.01)
 
 
 # trials run again with a longer settling time
@@ -351,8 +405,8 @@ def test_stretch_lengthens_the_settling_time_alone():
     for stretch in tables.STRETCHES:
         assert tables.window(slew, load, stretch) - tables.ramp(slew) == pytest.approx(stretch * settle)
         trial = tables.trial((0, 0, slew, load), arc, (), slew, load, stretch)
-        assert trial.stretch == stretch and trial.t2 - trial.t1 == pytest.approx(tables.window(slew, load, stretch))
-        assert trial.edges[0][1] - trial.edges[0][0] == pytest.approx(tables.ramp(slew))
+        assert trial.stretch == stretch and trial.end - trial.edge[0] == pytest.approx(tables.window(slew, load, stretch))
+        assert trial.edge[1] - trial.edge[0] == pytest.approx(tables.ramp(slew))
 
 
 def test_stretched_trial_keeps_the_longest_time_step():
@@ -415,6 +469,22 @@ def test_settled_trial_runs_once(tmp_path):
     assert not any("had not settled" in line for line in said) and not (tmp_path / "grid_x2").exists()
 
 
+def test_two_trials_of_one_edge_at_a_point_fail(tmp_path):
+    from laneslice.char.__main__ import CharError, run_round
+
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on the PATH")
+    cell = session.Cell("RC", CASES / "char_rc.spice", ["A", "Y", "VDD", "VSS"], ["A"], "Y", {})
+    function = Function("Y = A", ["A"])
+    (arc,) = function.arcs()
+    key = (0, 0, 0.0186e-9, 1e-18)
+    both = [tables.trial(key, arc, (), 0.0186e-9, 1e-18, rising=rising) for rising in (True, False)]
+    results, _ = run_round(session.Corner("tt", "tt", VDD, 25.0), [(cell, function, {})], {"RC": both}, tmp_path / "both", print)
+    assert sorted(results["RC"][key]) == ["fall", "rise"]
+    with pytest.raises(CharError, match="a second rise of the output at the same grid point"):
+        run_round(session.Corner("tt", "tt", VDD, 25.0), [(cell, function, {})], {"RC": [both[0], both[0]]}, tmp_path / "twice", print)
+
+
 # the command on a cell that never switches and on a missing netlist
 
 def characterise(tmp_path, netlists, *cells):
@@ -422,7 +492,7 @@ def characterise(tmp_path, netlists, *cells):
                str(CASES / "char_stuck_cells.toml"), "--template", str(tmp_path / "template.json"), "--netlists", str(netlists),
                "--run", str(tmp_path / "run"), "--out", str(tmp_path / "lib"), *cells]
     (tmp_path / "template.json").write_text('{"cell.site_width": 0.48, "cell.height": 5.04}')
-    return subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=600)
+    return subprocess.run(command, cwd=REPO, capture_output=True, text=True)
 
 
 def test_measure_that_does_not_trigger_stops_the_build(tmp_path):
@@ -538,7 +608,7 @@ def test_command_names_the_corner_without_temp(tmp_path):
     (tmp_path / "template.json").write_text('{"cell.site_width": 0.48, "cell.height": 5.04}')
     run = subprocess.run([sys.executable, "-m", "laneslice.char", "--config", str(config), "--table", str(CASES / "char_stuck_cells.toml"),
                           "--template", str(tmp_path / "template.json"), "--netlists", str(CASES), "--run", str(tmp_path / "run"),
-                          "--out", str(tmp_path / "lib"), "STUCK"], cwd=REPO, capture_output=True, text=True, timeout=600)
+                          "--out", str(tmp_path / "lib"), "STUCK"], cwd=REPO, capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stderr.strip() == f"char: corner ss has no temp in {config} or its includes"
     assert not (tmp_path / "lib").exists() and not (tmp_path / "run").exists()

@@ -11,7 +11,7 @@ module AOI21 (Y, A1, A2, B1);
   specify
     (A1 => Y) = (0.192, 0.159);
     (A2 => Y) = (0.199, 0.162);
-    (B1 => Y) = (0.201, 0.186);
+    (B1 => Y) = (0.204, 0.186);
   endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module NOR3 (Y, A, B, C);
   assign Y = ~(A | B | C);
   specify
     (A => Y) = (0.273, 0.195);
-    (B => Y) = (0.280, 0.201);
-    (C => Y) = (0.281, 0.206);
+    (B => Y) = (0.282, 0.201);
+    (C => Y) = (0.286, 0.206);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module OAI21 (Y, A1, A2, B1);
   assign Y = ~((A1 | A2) & B1);
   specify
     (A1 => Y) = (0.170, 0.143);
-    (A2 => Y) = (0.172, 0.149);
+    (A2 => Y) = (0.173, 0.149);
     (B1 => Y) = (0.179, 0.153);
   endspecify
 endmodule

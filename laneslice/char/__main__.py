@@ -188,7 +188,8 @@ def constant_leakage(corner, cells, folder, progress):
 
 
 def run_round(corner, cells, plans, folder, progress, accuracy="production"):
-    """{cell: {trial key: figures}} and {cell: [(state, watts)]} of one session.
+    """{cell: {trial key: {"rise": figures, "fall": figures}}} and {cell: [(state, watts)]} of one session; the
+    two trials of a key, one for each input edge, give one output edge each.
 
     Trials whose output has not crossed its thresholds or settled by the end of a window run again in a session of
     their own with a longer settling time (tables.STRETCHES), and fail only where the longest is not enough either.
@@ -206,15 +207,20 @@ def run_round(corner, cells, plans, folder, progress, accuracy="production"):
                 if isinstance(trial, session.Trial):
                     arc_index, side_index, slew, load = trial.key
                     arc = function.arcs()[arc_index]
-                    named = (f"{what}, arc {arc.name} side state {side_index} ({arc.sides[side_index] or 'none'}), input transition "
-                             f"{slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF")
+                    named = (f"{what}, arc {arc.name} side state {side_index} ({arc.sides[side_index] or 'none'}), "
+                             f"{'rising' if trial.rising else 'falling'} input, input transition {slew * 1e9:.4g} ns, load {load * 1e12:.4g} pF")
                     try:
                         wave = session.read_wave(where / cell.name / f"{at}.txt", session.probes(cell))
-                        results[cell.name][trial.key] = tables.measure_trial(wave, trial, function, cell, corner.vdd)
+                        measured = tables.measure_trial(wave, trial, function, cell, corner.vdd)
+                        entry = results[cell.name].setdefault(trial.key, {})
+                        if twice := set(measured) & set(entry):
+                            raise MeasureError(f"a second {twice.pop()} of the output at the same grid point")
+                        entry |= measured
                     except NotSettled as error:
                         if longer is None:
                             raise CharError(f"{named}: {error}, with {stretch} times the usual settling time") from None
-                        again.setdefault(cell.name, []).append(tables.trial(trial.key, arc, arc.sides[side_index], slew, load, longer))
+                        again.setdefault(cell.name, []).append(
+                            tables.trial(trial.key, arc, arc.sides[side_index], slew, load, longer, rising=trial.rising))
                     except MeasureError as error:
                         raise CharError(f"{named}: {error}") from None
                 else:

@@ -22,7 +22,8 @@ class SessionError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Trial:
-    """A transient: the inputs start at start, pin turns over at t1 and back at t2, and the run ends at end."""
+    """A transient that starts from the operating point of the inputs held at start: pin turns over once, its ramp
+    centred on t1, and the run ends at end."""
 
     key: tuple
     start: tuple  # (input, level) for every input
@@ -30,14 +31,19 @@ class Trial:
     slew: float
     load: float
     t1: float
-    t2: float
     end: float
     ramp: float
     stretch: int = 1  # of the settling time; the longest time step stays that of the usual window or shorter
 
     @property
-    def edges(self):
-        return ((self.t1 - self.ramp / 2, self.t1 + self.ramp / 2), (self.t2 - self.ramp / 2, self.t2 + self.ramp / 2))
+    def edge(self):
+        """(start, end) of the input's ramp."""
+        return self.t1 - self.ramp / 2, self.t1 + self.ramp / 2
+
+    @property
+    def rising(self):
+        """Whether the input rises, that is, starts low."""
+        return dict(self.start)[self.pin] == 0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -101,9 +107,9 @@ def levels(trial, pin, vdd):
     level = dict(trial.start)[pin]
     if not isinstance(trial, Trial) or pin != trial.pin:
         return [(0, level * vdd), (1, level * vdd)]
-    low, high = level * vdd, (1 - level) * vdd
-    (a, b), (c, d) = trial.edges
-    return [(0, low), (a, low), (b, high), (c, high), (d, low), (1, low)]
+    before, after = level * vdd, (1 - level) * vdd
+    a, b = trial.edge
+    return [(0, before), (a, before), (b, after), (1, after)]
 
 
 def circuit(cell, corner, kit, accuracy="production"):
@@ -129,7 +135,7 @@ def control(cell, trials, folder, vdd, corner, accuracy="production"):
         lines += [f"alter @v{node(pin)}[pwl] = [ {pwl(levels(trial, pin, vdd))} ]" for pin in cell.inputs]
         if isinstance(trial, Trial):
             settings = ACCURACY[accuracy]
-            longest = min(settings["longest"], (trial.t2 - trial.t1) / (settings["steps"] * trial.stretch))
+            longest = min(settings["longest"], (trial.end - trial.edge[0]) / (settings["steps"] * trial.stretch))
             lines += [f"alter cload = {trial.load:.9g}", f"tran {longest / 10:.6g} {trial.end:.12g} 0 {longest:.6g}",
                       f"wrdata {folder}/{at}.txt {watched}"]
         else:

@@ -1,7 +1,8 @@
 """The characterisation grid, the trials that fill it, and the tables made from their measurements.
 
-Each trial turns one input over and back, so one transient gives an arc's rising and falling output edge at one
-input transition and load. Side states are merged into the slowest (energies into their mean), and a side state
+Each trial turns one input over once, from the operating point of the input state before the edge, so a grid point
+of an arc takes two transients, one for each output edge. An input that has been held that long leaves the inner
+nodes of a stack where leakage has taken them, which is the usual case in a block and the slowest one. Side states are merged into the slowest (energies into their mean), and a side state
 keeps its own `when` only where its delay or transition differs from the slowest by more than the arc tolerance.
 """
 
@@ -38,16 +39,16 @@ def ramp(slew):
 
 
 def window(slew, load, stretch=1):
-    """Time after each input edge starts: the ramp and a settling time that grows with the load, stretch times over."""
+    """Time after the input edge starts: the ramp and a settling time that grows with the load, stretch times over."""
     return ramp(slew) + stretch * (1.0e-9 + 30e-9 / 1e-12 * load)
 
 
-def trial(key, arc, side, slew, load, stretch=1):
-    """A trial of arc in one side state at slew (s) and load (F); the input starts low."""
-    length, lead = window(slew, load, stretch), LEAD
-    t1 = lead + ramp(slew) / 2
-    t2 = t1 + length
-    return Trial(key, tuple(sorted(dict(side, **{arc.pin: 0}).items())), arc.pin, slew, load, t1, t2, t2 + length, ramp(slew), stretch)
+def trial(key, arc, side, slew, load, stretch=1, rising=True):
+    """A trial of arc in one side state at slew (s) and load (F): the input rises, or with rising false falls, once,
+    from the operating point of the level before it."""
+    t1 = LEAD + ramp(slew) / 2
+    start = tuple(sorted(dict(side, **{arc.pin: 0 if rising else 1}).items()))
+    return Trial(key, start, arc.pin, slew, load, t1, LEAD + window(slew, load, stretch), ramp(slew), stretch)
 
 
 def midpoints(values):
@@ -60,8 +61,8 @@ def plan(arcs, slews, loads, probe=True):
     if probe:
         points += [(slew, load) for slew in midpoints(slews) for load in (loads[0], loads[-1])]
         points += [(slew, load) for slew in (slews[0], slews[-1]) for load in midpoints(loads)]
-    return [trial((a, s, slew, load), arc, side, slew, load)
-            for a, arc in enumerate(arcs) for s, side in enumerate(arc.sides) for slew, load in dict.fromkeys(points)]
+    return [trial((a, s, slew, load), arc, side, slew, load, rising=rising)
+            for a, arc in enumerate(arcs) for s, side in enumerate(arc.sides) for slew, load in dict.fromkeys(points) for rising in (True, False)]
 
 
 def rests(function):
@@ -69,28 +70,24 @@ def rests(function):
 
 
 def measure_trial(wave, trial, function, cell, vdd):
-    """{"rise": figures, "fall": figures} of the output edges in one trial's waveform."""
+    """{"rise": figures} or {"fall": figures} of the output edge in one trial's waveform."""
     time, output = wave["time"], wave[f"v({node(cell.output)})"]
-    before = function.value(dict(trial.start))
-    found = {}
-    (a, _), (c, _) = trial.edges
-    for at, (start, end, t_input) in enumerate(((a, c, trial.t1), (c, trial.end, trial.t2))):
-        edge = 1 - before if at == 0 else before
-        name = "rise" if edge else "fall"
-        figures = {"delay": measure.delay(time, output, t_input, edge, (0.0, vdd), start, end, MIDDLE),
-                   "transition": measure.transition(time, output, edge, (0.0, vdd), start, end, LOWER, UPPER)}
-        measure.settled(time, output, edge * vdd, SETTLE * vdd, end, f"the output after its {name}")
-        charges = {}
-        for port in cell.fixed:
-            amperes = -wave[f"i(v{node(port)})"]
-            standing = float(np.interp(end, time, amperes))
-            charges[port] = measure.charge(time, amperes, start, end, standing)
-        figures["energy"] = measure.edge_energy(charges, cell.fixed, vdd, trial.load)
-        pin = -wave[f"i(v{node(trial.pin)})"]
-        figures["input_charge"] = measure.charge(time, pin, start, end, float(np.interp(end, time, pin)))
-        figures["input_edge"] = "rise" if at == 0 else "fall"
-        found[name] = figures
-    return found
+    edge = 1 - function.value(dict(trial.start))
+    name = "rise" if edge else "fall"
+    start, end = trial.edge[0], trial.end
+    figures = {"delay": measure.delay(time, output, trial.t1, edge, (0.0, vdd), start, end, MIDDLE),
+               "transition": measure.transition(time, output, edge, (0.0, vdd), start, end, LOWER, UPPER)}
+    measure.settled(time, output, edge * vdd, SETTLE * vdd, end, f"the output after its {name}")
+    charges = {}
+    for port in cell.fixed:
+        amperes = -wave[f"i(v{node(port)})"]
+        standing = float(np.interp(end, time, amperes))
+        charges[port] = measure.charge(time, amperes, start, end, standing)
+    figures["energy"] = measure.edge_energy(charges, cell.fixed, vdd, trial.load)
+    pin = -wave[f"i(v{node(trial.pin)})"]
+    figures["input_charge"] = measure.charge(time, pin, start, end, float(np.interp(end, time, pin)))
+    figures["input_edge"] = "rise" if trial.rising else "fall"
+    return {name: figures}
 
 
 def leakage(currents, cell, state, vdd):
@@ -153,9 +150,10 @@ def build(arcs, results, slews, loads):
                 for figure, name in table_names(edge).items():
                     grid = np.empty((len(slews), len(loads)))
                     for i, j in itertools.product(range(len(slews)), range(len(loads))):
-                        entry = results.get((a, s, slews[i], loads[j]))
-                        if entry is None:
-                            raise measure.MeasureError(f"{arc.name} {when(side) or 'alone'} has no run at {slews[i] * 1e9:.4g} ns, {loads[j] * 1e12:.4g} pF")
+                        entry = results.get((a, s, slews[i], loads[j]), {})
+                        if edge not in entry:
+                            raise measure.MeasureError(f"{arc.name} {when(side) or 'alone'} has no {edge} of the output at {slews[i] * 1e9:.4g} ns, "
+                                                       f"{loads[j] * 1e12:.4g} pF")
                         grid[i, j] = entry[edge][figure]
                     tables[name] = grid
             by_side.append(tables)
