@@ -100,25 +100,26 @@ Accuracy of the solver settings
 -------------------------------
 
 The production settings were compared with a run at reltol 1e-5 and a longest
-step of 2 ps (``python -m laneslice.char --accuracy fine``), by
-``python -m laneslice.char.compare`` over the shared grid, on 2026-12-19, for
-INV_X1 as the gate assembly draws it.
+step of 2 ps (``python -m laneslice.char --accuracy fine INV_X1``, 36.6 s on
+two cores), by ``python -m laneslice.char.compare`` over the shared grid, on
+2026-12-21, for INV_X1 as the gate assembly draws it, against the production
+run of ``make char`` of the same day.
 
 ================  ==========  ==========
 INV_X1 table      tt          ss
 ================  ==========  ==========
-cell_rise         0.09 %      0.11 %
-cell_fall         0.21 %      0.15 %
-rise_transition   0.52 %      0.44 %
-fall_transition   0.64 %      0.52 %
-rise_power        3.36 %      2.83 %
-fall_power        6.58 %      6.34 %
+cell_rise         0.10 %      0.11 %
+cell_fall         0.14 %      0.16 %
+rise_transition   0.55 %      0.46 %
+fall_transition   0.55 %      0.71 %
+rise_power        3.81 %      3.19 %
+fall_power        8.18 %      6.91 %
 ================  ==========  ==========
 
 The energies differ most because each is a small difference of the supply
 and ground energies at heavy loads. The sign-off bound on energy is a factor
-of 1.35, and the one on delay and transition 5 % or 2 ps. An earlier setting
-(longest step 1/400 of the window and at most 20 ps, windows of 1.5 ns plus
+of 1.35, and the one on delay and transition 5 % or 2 ps. On 2026-12-19 an
+earlier setting (longest step 1/400 of the window and at most 20 ps, windows of 1.5 ns plus
 60 ns/pF) kept the energies within 3.2 % but took 1.8 times as long.
 
 Checks
@@ -127,7 +128,9 @@ Checks
 ``tests/test_char.py`` drives every measurement with synthetic waveforms,
 including crossings just inside and just past each threshold, an output that
 never completes its edge, side states in both orders, and broken ngspice
-output. It also runs a real session on an ideal RC of 10 kohm and 10 fF, whose
+output. It checks that a run turns its input over once from the held level, in
+both directions, that each grid point runs with each input edge, and that a
+missing or a second output edge of a point fails. It also runs a real session on an ideal RC of 10 kohm and 10 fF, whose
 50 % delay must be 0.693 RC within 1 % for a 1 ps ramp, and whose shift under a
 1 ns ramp must match the closed-form ramp response within 1 %. Two slower
 RCs check the longer windows: one of 0.3 ns settles in the doubled window, and
@@ -136,15 +139,22 @@ quadrupled one. A cell whose output never switches must stop the build with
 its name, arc and grid point.
 
 Sign-off then simulates the Liberty files again (checks ``liberty``, ``arcs``
-and ``logic``). In the ``make check`` run of 2026-12-19 with signoff 1.6c, on
-INV_X1, NAND4, AOI22 and OAI21, the delay entries that it drew lay within
-2.6 % of its own ngspice runs and the transitions within 1.3 %. The largest
-misses are AOI22's side states, where our run starts from the operating point
-and sign-off reaches the same state along other input paths, which leave the
-inner nodes charged differently; our delays lie below its. Capacitance lies in
-sign-off's span of charge over swing, at its top (the input that switches the
-output), the rise plus fall energy within 10.5 %, and leakage agreed to the
-printed digits.
+and ``logic``). In ``signoff run signoff/laneslice.toml -j 4`` (signoff 1.6c)
+on 2026-12-21, on the nine logic cells, the 260 delay and transition entries
+that it drew in one side state lay within 0.5 % (delay) and 1.1 %
+(transition) of its own ngspice runs, the worst NAND4 A to Y rising at tt,
+174 ps and 300 fF (table 1581 ps, ngspice 1589 ps, transition 2156 against
+2179 ps). The 48 entries of merged side states lay within 0.5 % of the span
+that it gives over the states. Capacitance lay within 2.1 % of the top of its
+span of charge over swing (the input that switches the output), the rise plus
+fall energy within 12.0 % (OAI21 at ss), and leakage agreed to the printed
+digits.
+
+``tests/test_held_input.py`` simulates NOR3 C and AOI22 B1 to Y rising at
+1 fF, at tt and ss, from the operating point of the input state before the
+edge, with ngspice's own ``.meas`` on the extracted netlist, and holds each
+delay and transition to the table entry of that side state within the arc
+tolerance.
 
 Run time
 --------

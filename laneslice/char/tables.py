@@ -1,9 +1,10 @@
 """The characterisation grid, the trials that fill it, and the tables made from their measurements.
 
 Each trial turns one input over once, from the operating point of the input state before the edge, so a grid point
-of an arc takes two transients, one for each output edge. An input that has been held that long leaves the inner
-nodes of a stack where leakage has taken them, which is the usual case in a block and the slowest one. Side states are merged into the slowest (energies into their mean), and a side state
-keeps its own `when` only where its delay or transition differs from the slowest by more than the arc tolerance.
+of an arc takes two transients, one for each output edge. An input held at its level leaves the inner nodes of a
+stack where leakage has taken them, which is the usual case in a block and the slowest one. Side states are merged
+into the slowest (energies into their mean), and a side state keeps its own `when` only where its delay or
+transition differs from the slowest by more than the arc tolerance.
 """
 
 import itertools
