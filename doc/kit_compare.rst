@@ -129,9 +129,10 @@ sg13g2_inv_1      fall   143.87      162.22      kit slow at 1.08 V, 11.3 % fast
 The extracted kit cell is 7 to 13 % faster than the kit's own tables, so the comparison is kept on the one
 bench, where both cells are extracted and simulated alike, and never against the kit's Liberty.
 
-Our Liberty turns each input over and back in one run. At tt it agrees with the bench within 0.1 % on every
-NAND4 arc, but its slowest rising B2 arc of AOI22 reads 164.89 ps against the bench's 168.10 ps from DC (2 %),
-and the rising B1 arc 157.03 against 160.23 ps.
+Our Liberty starts each edge from the operating point of the input state before it as well. Its slowest delay of
+each of the 46 arcs and output edges of the nine logic cells at 96.6 ps and 23.4 fF lies within 0.12 % of this
+bench's at tt and at ss (``lib/laneslice_tt.lib`` and ``lib/laneslice_ss.lib`` against the bench's 23.4 fF runs
+of ``make datasheets`` on 2026-12-21), the largest NOR3 C to Y falling, 206.48 against 206.72 ps at tt.
 
 The charge per rising edge was set against C x VDD, with C the load plus the extracted capacitors on Y, and the
 peak current against the current that C needs at the output's steepest slope (C dV/dt). Both bench figures lie
