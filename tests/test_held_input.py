@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from laneslice.char import liberty
+from laneslice.char import liberty, session
 
 REPO = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -37,13 +37,6 @@ CASES = [("NOR3", "C", {"A": 0, "B": 0}, "rise", "tt", 0.3294, 0.001),
 def corners():
     limits = tomllib.loads((REPO / "signoff" / "laneslice.limits.toml").read_text())
     return {corner["name"]: corner for corner in limits["corner"]}
-
-
-def ports(netlist, cell):
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    found = re.search(rf"(?im)^\.subckt\s+{cell}\s+([^\n]*)$", text)
-    assert found, f"{netlist} has no .subckt {cell}"
-    return [word for word in found[1].split() if "=" not in word]
 
 
 def held_edge(folder, cell, pin, side, edge, corner, slew, load):
@@ -63,7 +56,7 @@ def held_edge(folder, cell, pin, side, edge, corner, slew, load):
              f".lib {KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner['process']}",
              f'.include "{netlist}"', f".temp {corner['temp']}",
              ".option method=gear reltol=1e-5",
-             f"xdut {' '.join(port.lower() for port in ports(netlist, cell))} {cell}"]
+             f"xdut {' '.join(port.lower() for port in session.subckt_ports(netlist, cell))} {cell}"]
     for port, level in BIAS.items():
         lines.append(f"v{port.lower()} {port.lower()} 0 {vdd if level == 'vdd' else 0.0}")
     for other, level in side.items():
