@@ -461,6 +461,6 @@ and the part is listed in ``signoff/pending``.
        ``lvs`` failed all seven PMOS cases.
    * - T16
      - high
-     - Rising tables at 1 fF were up to 8 % fast after a held input (NOR3 C to Y, tt: 110.1 against 118.8 ps).
+     - Rising tables at 1 fF were 7.9 % fast after a held input (NOR3 C to Y, tt).
      - Each output edge starts from the operating point of its held input state.
-     - ``tests/test_held_input.py``
+     - ``tests/test_held_input.py``, failing on the Liberty of 7d47c74

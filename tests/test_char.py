@@ -454,7 +454,8 @@ def test_trial_unsettled_in_the_longest_window_fails(tmp_path):
     assert (tmp_path / "grid_x4").is_dir()
 
 
-def test_settled_trial_runs_once(tmp_path):
+def rc_round(folder, trials, progress):
+    """run_round on the ideal RC with trials of its one arc, made by trials(arc)."""
     from laneslice.char.__main__ import run_round
 
     if not shutil.which("ngspice"):
@@ -462,27 +463,28 @@ def test_settled_trial_runs_once(tmp_path):
     cell = session.Cell("RC", CASES / "char_rc.spice", ["A", "Y", "VDD", "VSS"], ["A"], "Y", {})
     function = Function("Y = A", ["A"])
     (arc,) = function.arcs()
+    return run_round(session.Corner("tt", "tt", VDD, 25.0), [(cell, function, {})], {"RC": trials(arc)}, folder, progress)
+
+
+def test_settled_trial_runs_once(tmp_path):
     said = []
-    results, _ = run_round(session.Corner("tt", "tt", VDD, 25.0), [(cell, function, {})],
-                           {"RC": [tables.trial((0, 0, 0.0186e-9, 1e-18), arc, (), 0.0186e-9, 1e-18)]}, tmp_path / "grid", said.append)
+    results, _ = rc_round(tmp_path / "grid", lambda arc: [tables.trial((0, 0, 0.0186e-9, 1e-18), arc, (), 0.0186e-9, 1e-18)], said.append)
     assert list(results["RC"]) == [(0, 0, 0.0186e-9, 1e-18)]
     assert not any("had not settled" in line for line in said) and not (tmp_path / "grid_x2").exists()
 
 
 def test_two_trials_of_one_edge_at_a_point_fail(tmp_path):
-    from laneslice.char.__main__ import CharError, run_round
+    from laneslice.char.__main__ import CharError
 
-    if not shutil.which("ngspice"):
-        pytest.fail("ngspice is not on the PATH")
-    cell = session.Cell("RC", CASES / "char_rc.spice", ["A", "Y", "VDD", "VSS"], ["A"], "Y", {})
-    function = Function("Y = A", ["A"])
-    (arc,) = function.arcs()
     key = (0, 0, 0.0186e-9, 1e-18)
-    both = [tables.trial(key, arc, (), 0.0186e-9, 1e-18, rising=rising) for rising in (True, False)]
-    results, _ = run_round(session.Corner("tt", "tt", VDD, 25.0), [(cell, function, {})], {"RC": both}, tmp_path / "both", print)
+
+    def both(arc):
+        return [tables.trial(key, arc, (), 0.0186e-9, 1e-18, rising=rising) for rising in (True, False)]
+
+    results, _ = rc_round(tmp_path / "both", both, print)
     assert sorted(results["RC"][key]) == ["fall", "rise"]
     with pytest.raises(CharError, match="a second rise of the output at the same grid point"):
-        run_round(session.Corner("tt", "tt", VDD, 25.0), [(cell, function, {})], {"RC": [both[0], both[0]]}, tmp_path / "twice", print)
+        rc_round(tmp_path / "twice", lambda arc: [both(arc)[0]] * 2, print)
 
 
 # the command on a cell that never switches and on a missing netlist
